@@ -1,0 +1,1 @@
+"""motmux design tools."""

@@ -1,0 +1,1 @@
+"""Posynomial sizing of the motmux switches and buffer."""
