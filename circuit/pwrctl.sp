@@ -1,0 +1,53 @@
+* power control
+.subckt pwrctl pd ready_core ready pd_hv VDD_SW por_n VDD VDDA VSS
+
+* invert pd on VDD
+XM1 pd_b pd VSS VSS sg13_hv_nmos w=1u l=0.45u $ thick oxide, leaks far less than kit cells at 105 C
+XM2 pd_b pd VDD VDD sg13_hv_pmos w=2u l=0.4u $ twice XM1 for hole mobility
+
+* latch
+* The latch is skewed to power up with y high, which is the power-down state, so pd_hv
+* comes up high when VDDA rises before VDD. XM6 and XM7 outweigh XM5 and XM8.
+XM3 x pd VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 $ sets power-down against the weak XM5
+XM4 y pd_b VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2 $ wide, must beat XM6 with 1.08 V on its gate
+XM5 x y VDDA VDDA sg13_hv_pmos w=0.5u l=4u $ weak pull-up of x
+XM6 y x VDDA VDDA sg13_hv_pmos w=0.5u l=1u $ stronger pull-up of y, sets the power-up state
+XM7 x y VSS VSS sg13_hv_nmos w=0.5u l=1u $ holds x low in power-down, helps the skew
+XM8 y x VSS VSS sg13_hv_nmos w=0.5u l=4u $ weak keeper, holds y low while active
+
+* drive pd_hv
+XM9 y_b y VSS VSS sg13_hv_nmos w=1u l=0.45u $ small, keeps the latch load light
+XM10 y_b y VDDA VDDA sg13_hv_pmos w=2u l=0.4u $ twice XM9
+XM11 pd_hv y_b VSS VSS sg13_hv_nmos w=4u l=0.45u $ drives the switch gate, ten shifters and wiring
+XM12 pd_hv y_b VDDA VDDA sg13_hv_pmos w=8u l=0.4u ng=2 $ twice XM11 for hole mobility
+
+* switch VDD_SW
+* The gate swings to VDDA, above VDD, so the switch is reverse biased in power-down.
+XM13 VDD_SW pd_hv VDD VDD sg13_hv_pmos w=100u l=0.4u ng=20 $ 6 uA/um at Vsg 1.08 V and -40 C, charges XC1 in 25 ns
+XC1 VDD_SW VSS cap_cmim w=80u l=80u $ 9.6 pF, 0.2 pC per clock (3 uA at 16 MHz) droops it by 20 mV
+XM14 VDD_SW pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties VDD_SW within 30 ns, so no node of the sequencer floats
+
+* delay the reset release
+XR1 VDD_SW release VSS rppd w=0.5u l=150u $ 78 kOhm, RC 105 ns with XC2
+XC2 release VSS cap_cmim w=30u l=30u $ 1.35 pF
+XM15 release pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties XC2 in a few ns, so a short pd pulse restarts the delay
+XM16 release_b release VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ thin oxide for a steadier threshold, unpowered in power-down
+XM17 release_b release VDD_SW VDD_SW sg13_lv_pmos w=1.12u l=0.13u $ inv_1 size
+
+* por_n = NOR(release_b, pd_hv)
+XM18 por_mid pd_hv VDD_SW VDD_SW sg13_hv_pmos w=4u l=0.4u $ reverse biased while pd_hv is high
+XM19 por_n release_b por_mid VDD_SW sg13_hv_pmos w=4u l=0.4u $ reset pins of about 40 flip-flops, 0.1 pF
+XM20 por_n pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls por_n low within 2 ns of pd_hv
+XM21 por_n release_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XM20
+
+* clamp ready_core
+XM22 ready_core pd_hv VSS VSS sg13_hv_nmos w=1u l=0.45u $ only holds the node, the sequencer is in reset by then
+
+* ready = ready_core AND NOT pd
+XM23 ready_nand ready_core VDD VDD sg13_hv_pmos w=1u l=0.4u $ thick oxide on always-on VDD
+XM24 ready_nand pd_b VDD VDD sg13_hv_pmos w=1u l=0.4u $ ready is a slow static signal
+XM25 ready_nand ready_core nand_mid VSS sg13_hv_nmos w=1u l=0.45u $ stacked pair for the NAND
+XM26 nand_mid pd_b VSS VSS sg13_hv_nmos w=1u l=0.45u $ stacked pair for the NAND
+XM27 ready ready_nand VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the ready pin, about 20 fF
+XM28 ready ready_nand VDD VDD sg13_hv_pmos w=2u l=0.4u $ twice XM27
+.ends pwrctl
