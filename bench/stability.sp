@@ -1,0 +1,111 @@
+buffer loop gain in unity gain with 5 pF
+
+* supplies and controls
+Vvdda VDDA 0 {vdd}
+Ven en 0 {vdd}
+Venb en_b 0 0
+Vpark park 0 0
+
+* input through the source resistance
+Vin src 0 {vdd/2}
+Rsrc src inp 1k
+
+* bias, buffer and load
+Xbias en en_b ibn ibp VDDA 0 bias
+Xbuf inp inn out en en_b park ibn ibp VDDA 0 buffer
+Cload out 0 5p
+
+* Break the loop between out and inn with Middlebrook's two injections, a
+* series voltage and a shunt current, so that loading on both sides counts.
+Vprobe inn out dc 0 ac 1
+Iprobe 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+
+* read the supply once
+op
+let supply = v(VDDA)
+setplot const
+let supply = op1.supply
+
+* keep every result in the constant plot, which outlives the analyses
+let steps = 13
+let level = vector(13)
+let gbw = vector(13)
+let margin = vector(13)
+
+let k = 0
+while k < steps
+  let vset = 0.3 + k * (supply - 0.6) / (steps - 1)
+  let level[k] = vset
+  alter vin dc = $&vset
+
+  * voltage injection
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 1 1g
+  set voltage_plot = $curplot
+
+  * current injection
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 1 1g
+
+  * combine the two return ratios into the loop gain
+  let tv = -{$voltage_plot}.v(out) / {$voltage_plot}.v(inn)
+  let return_current = -i(vprobe)
+  let ti = (1 - return_current) / return_current
+  let gain_loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(gain_loop)
+  let loop_phase = 180 / pi * cph(gain_loop)
+  let hz = real(frequency)
+
+  * Find the first fall through 0 dB by hand, because a failed meas would void the run.
+  let points = length(loop_db)
+  let ugf = 0
+  let phase_at_ugf = -180
+  let i = 1
+  while i < points
+    if ugf eq 0
+      if loop_db[i - 1] > 0
+        if loop_db[i] <= 0
+          let x = loop_db[i - 1] / (loop_db[i - 1] - loop_db[i])
+          let ugf = hz[i - 1] * exp(x * ln(hz[i] / hz[i - 1]))
+          let phase_at_ugf = loop_phase[i - 1] + x * (loop_phase[i] - loop_phase[i - 1])
+        end
+      end
+    end
+    let i = i + 1
+  end
+
+  let margin_here = 180 + phase_at_ugf
+  let gbw[k] = ugf / 1e6
+  let margin[k] = margin_here
+  echo "input $&vset V: unity gain $&ugf Hz, phase margin $&margin_here deg"
+  destroy all
+  let k = k + 1
+end
+
+* report the three signed-off inputs, and gm flatness from the unity-gain frequency at all thirteen
+let gbw_mhz_low = gbw[0]
+let gbw_mhz_mid = gbw[6]
+let gbw_mhz_high = gbw[12]
+let signed_off = vector(3)
+let signed_off[0] = margin[0]
+let signed_off[1] = margin[6]
+let signed_off[2] = margin[12]
+let phase_margin_deg = vecmin(signed_off)
+let slowest = vecmin(gbw)
+let fastest = vecmax(gbw)
+let gm_flatness_pct = 1000
+if slowest > 0
+  let gm_flatness_pct = (fastest / slowest - 1) * 100
+end
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "gbw_mhz_low = $&gbw_mhz_low"
+echo "gbw_mhz_mid = $&gbw_mhz_mid"
+echo "gbw_mhz_high = $&gbw_mhz_high"
+echo "gm_flatness_pct = $&gm_flatness_pct"
+.endc
+.end
