@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and
+were given only the requirements and the plan. Each finding below was worked
+through as a concrete case, and the plan was fixed before the circuits were
+drawn up. A second reading of the plan added cases S1 to S4. The last column
+names the bench or run that covers each case, or says why there is none yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain complementary input pair doubles its gm where both pairs
+       conduct. At tt with 2.4 Vpp at 10 kHz the follower's lag then changes
+       near mid-supply, which gives -65 to -71 dBc, and a model with one
+       bandwidth misses it by 9 to 15 dB.
+     - High
+     - Constant-gm input stage with a current switch, gm within 15% from
+       0.3 V to VDDA-0.3 V. The model's bandwidth is a function of the input
+       level.
+     - stability bench at three inputs (gm flatness printed), thd row.
+       The model_agreement row is not built yet.
+   * - R2
+     - The sequencer's kit flip-flops leak 14 to 20 nA each at ff_hot, so an
+       always-on sequencer alone exceeds the 200 nA power-down limit.
+     - High
+     - The sequencer runs on VDD_SW, which pwrctl switches off in power-down.
+       pd_hv forces every shifter off, and a power-on reset restarts the
+       sequencer.
+     - pd_current row at ff_hot. The synthesised logic's leakage at ff_hot is
+       recorded in the datasheet notes.
+   * - R3
+     - With the 16 MHz clock running in power-down, each clocked flip-flop
+       draws 0.3 to 0.46 uA, so the limit is met only with the clock stopped.
+     - High
+     - The clock keeps running in the pd and wake benches. With VDD_SW off it
+       toggles no powered node.
+     - pd_current and wakeup rows, both with the clock running.
+   * - R4
+     - The summing current sources run at up to twice the input pair's gm,
+       which puts the offset near 17 mV at ss_cold with 0.3 V input.
+     - High
+     - Design target 7 mV at each input. The summing sources are degenerated
+       and the geometric program's offset constraint uses the real gm ratios
+       and every mismatch term.
+     - offset row, 30 seeds at 0.3 V, mid-supply and 2.7 V. The 300-sample
+       run outside CI is not run yet.
+   * - R5
+     - With VDDA rising before VDD, the latch shifters settle at random, so two
+       switches can close and short two pads.
+     - Medium
+     - Every VDDA-side latch is skewed to power up off, and the datasheet
+       requires pd high until both supplies are up.
+     - The power-up bench outside CI is not built yet.
+   * - R6
+     - pd asserted in ON with the input at 2.7 V closes the park switch while
+       the channel is still closed, drawing about 0.9 mA from the pad.
+     - Medium
+     - The park switch is a tenth break-before-make line and is forced open by
+       pd_hv.
+     - pd bench prints the input disturbance at entry. settle bench prints the
+       break-before-make gap.
+   * - R7
+     - At ss, -40 C, VDDA 3.6 V and VDD 1.08 V the shifter's input NMOS may
+       not overcome the stronger PMOS latch, so break-before-make fails first.
+     - Medium
+     - The shifter's flip and turn-off are required at that crossing and at
+       ff, 105 C, VDDA 3.0 V, VDD 1.32 V.
+     - lshift bench at both crossings, run outside CI.
+   * - R8
+     - A running clock puts 3,200 edges in each 10 kHz period, so each THD run
+       takes over 20 minutes.
+     - Low
+     - The THD, crosstalk and model benches stop the clock once ready is high,
+       and say so.
+     - CI wall time, recorded in the README.
+   * - S1
+     - The N-to-P offset step across the input transition has a three-sigma
+       value near 4 mV, which gives about -60 dBc, while the thd row runs
+       without mismatch and the offset row judges each input alone.
+     - High
+     - The buffer's THD is simulated with 30 mismatch seeds and held to
+       -62 dBc at three sigma, and the input pairs are sized for it.
+     - thd_mismatch row of the project (buffer and bias, 30 seeds).
+   * - S2
+     - A 30 ns pd pulse between clock edges restarts the analog blocks while
+       the sequencer stays in ON with ready high, so the ADC converts an
+       unsettled output.
+     - High
+     - pd asserts the sequencer's reset asynchronously. pwrctl holds por_n low
+       from pd_hv until VDD_SW is up and a delay has passed, so even a short
+       pulse gives a full restart.
+     - pd_pulse row of the project (wake bench, short-pulse case).
+   * - S3
+     - THD, settling and wake-up are judged only on the schematic buffer and
+       bias, although both are drawn, so a slow tail from layout capacitance
+       would go unseen.
+     - Medium
+     - Once drawn, the top-level benches instantiate the extracted buffer and
+       bias and label those figures as extracted.
+     - Not built yet, since the layouts are not drawn. Listed as pending.
+   * - S4
+     - ready comes straight from the sequencer on VDD_SW, so it floats in
+       power-down and the microcontroller's always-on input can read it high.
+     - Medium
+     - ready passes through an isolation gate on always-on VDD in pwrctl,
+       forced low by pd, with its input clamped low in power-down.
+     - ready_isolation row of the project (pd bench).

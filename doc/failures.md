@@ -1,0 +1,31 @@
+# Design failures
+
+Each failure met while the blocks were designed, with its cause and the fix.
+
+## Sizing flow
+
+**Planted exponents were not recovered.** The genetic search alone stalled near W^0.9 L^-0.9. A hill climb on the exponent grid now refines the best individual of each generation, followed by a continuous refinement with the coefficients still set by NNLS. The planted terms are recovered to 1e-6.
+
+**No drain current matched a given Veff for the PMOS at ff_hot.** With free exponents the Veff fit took an Id^-3 term and stopped rising with current. gm and Veff are now required to rise with Id (and W and L keep their physical directions), and the Veff window starts at 0.08 V.
+
+**The buffer's input pairs came out at twice the target gm.** With area as the only objective, the offset constraint pushed the pairs to 180 to 227 uS, which would put the GBW at 14 to 18 MHz. gm is now capped at 1.35 times its target. That made the offset constraint infeasible with L up to 3 um, so the sweep and the summing sources' range were extended to L of 5 um.
+
+**SLSQP stopped outside the constraints.** Two more fixed starting points are tried when the first start ends with a positive directional derivative.
+
+**The predicted switch resistance is pessimistic.** Equating triode conductance with saturation gm leaves out the slope factor. The program predicts 340 Ohm at ss_cold near 1.75 V where the ron bench shows 233 to 284 Ohm, so the program's 340 Ohm target is kept as margin.
+
+**ngspice vectors were misread.** A vector named c read back as the speed of light, branch currents were dropped from the saved list, and vectors of an earlier analysis were gone after the next one. The vector was renamed, the currents are saved explicitly, and each figure is echoed right after its own analysis.
+
+## Bias, level shifter and power control
+
+**The bias ran at 0.24 uA a branch.** In the kit, w is the total width over all fingers, so the four-unit device written as w=4u ng=4 equalled the unit device and the multiplier had a ratio of one. It is now w=16u ng=4, and the output mirrors were sized the same way.
+
+**The level shifter nearly failed at ss, -40 C, VDDA 3.6 V, VDD 1.08 V.** With a 1 um / 0.5 um pull-up, turn-on took 40.4 ns because the latch needed about 25 ns to flip. Long, weak cross-coupled PMOS (0.5/2 and 0.5/4) cut it to 29.7 ns.
+
+**A shifter node floated at power-up.** With only PMOS cross-coupling, y was undriven while VDDL and pd_hv were both at 0. It settled at 2.2 V and 45 to 67 uA flowed through the delay stage. Cross-coupled NMOS keepers skewed toward off fixed it, with the delay capacitor tied to VDDA.
+
+**The delay capacitor's discharge looked like static current.** It lasts about 400 ns after turn-on, so the lshift bench now holds the on state for 650 ns before it reads the current.
+
+**pwrctl drew 9 to 14 nA after a 1 us power-down.** With the switch open, VDD_SW sagged slowly on its 9.6 pF, and its fall coupled through the switch's gate and junction capacitance into pd_hv and VDD. An NMOS now empties VDD_SW in power-down, which gives 1.6 nA at ff_hot.
+
+**The reset release spread from 45 to 132 ns over the corners.** A thick-oxide threshold on 1.08 V and a PMOS in series with the RC caused it. Feeding the resistor straight from VDD_SW and reading it with a thin-oxide inverter narrowed it to 62 to 92 ns.
