@@ -23,4 +23,7 @@ XM9 kick en VDDA VDDA sg13_hv_pmos w=1u l=0.5u $ charges kick while en is low
 XM10 pgate kick tail VSS sg13_hv_nmos w=0.5u l=4u $ long, limits the start-up spike to about 3.5 times the final current
 XM11 tail en VSS VSS sg13_hv_nmos w=1u l=0.5u $ opens the start-up path in power-down
 XM12 kick ngate VSS VSS sg13_hv_nmos w=4u l=2u $ copy of XM1, empties kick within a few ns
+* wire load estimate
+Cwire_ngate ngate VSS 5f $ NMOS gate line of the multiplier and its output mirror
+Cwire_pgate pgate VSS 5f $ PMOS gate line of the multiplier and its output mirror
 .ends bias

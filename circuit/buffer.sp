@@ -99,4 +99,14 @@ XMOFFGN gate_n en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds XMNO off
 XMOFFABP ab_p en VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 $ pmos class-AB control gate
 XMOFFABN ab_n en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ nmos class-AB control gate, else XMABN joins the two gate clamps
 XMOFFMIR float_p en VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 $ summing mirror gate
+* wire load estimate
+Cwire_tail_n tail_n VSS 10f $ tail line between the two halves of the common-centroid nmos pair
+Cwire_tail_p tail_p VSS 10f $ tail line of the pmos pair and the current switch
+Cwire_fold_tl fold_top_left VSS 8f $ fold node, pair drain to summing mirror and cascode
+Cwire_fold_tr fold_top_right VSS 8f $ matched to Cwire_fold_tl
+Cwire_fold_bl fold_bot_left VSS 8f $ fold node, pair drain to summing sink and cascode
+Cwire_fold_br fold_bot_right VSS 8f $ matched to Cwire_fold_bl
+Cwire_float_p float_p VSS 8f $ summing mirror gate line across both halves
+Cwire_gate_p gate_p VSS 10f $ gate line along the ten output PMOS fingers
+Cwire_gate_n gate_n VSS 6f $ gate line along the four output NMOS fingers
 .ends buffer

@@ -34,4 +34,8 @@ XM17 out_b sharp VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives a switch PMOS of abo
 XM18 out_b sharp VDDA VDDA sg13_hv_pmos w=4u l=0.4u $ twice XM17 for hole mobility
 XM19 out out_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the switch NMOS and a well switch
 XM20 out out_b VDDA VDDA sg13_hv_pmos w=4u l=0.4u $ twice XM19 for hole mobility
+* wire load estimate
+Cwire_x x VSS 2f $ latch node, a few um inside the cell
+Cwire_y y VSS 2f $ latch node, a few um inside the cell
+Cwire_delay delay VSS 3f $ resistor end to capacitor and inverter
 .ends lshift

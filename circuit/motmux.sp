@@ -76,5 +76,7 @@ Cwire_sw6 sw6 VSS 15f
 Cwire_sw7 sw7 VSS 15f
 Cwire_en en_hv VSS 20f $ enable line to bias and buffer
 Cwire_pd pd_hv VSS 60f $ power-down line along ten shifters
+Cwire_ibn ibn VSS 20f $ bias line from the bias to the buffer
+Cwire_ibp ibp VSS 20f $ bias line from the bias to the buffer
 
 .ends motmux

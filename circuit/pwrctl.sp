@@ -50,4 +50,9 @@ XM25 ready_nand ready_core nand_mid VSS sg13_hv_nmos w=1u l=0.45u $ stacked pair
 XM26 nand_mid pd_b VSS VSS sg13_hv_nmos w=1u l=0.45u $ stacked pair for the NAND
 XM27 ready ready_nand VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives the ready pin, about 20 fF
 XM28 ready ready_nand VDD VDD sg13_hv_pmos w=2u l=0.4u $ twice XM27
+* wire load estimate
+Cwire_y y VSS 2f $ latch node, a few um inside the cell
+Cwire_x x VSS 2f $ latch node, a few um inside the cell
+Cwire_por por_n VSS 50f $ reset line to the sequencer's flip-flops
+Cwire_ready_core ready_core VSS 5f $ from the sequencer's ready flip-flop
 .ends pwrctl

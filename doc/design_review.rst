@@ -35,7 +35,7 @@ names the bench or run that covers each case, or says why there is none yet.
        pd_hv forces every shifter off, and a power-on reset restarts the
        sequencer.
      - pd_current row at ff_hot. The synthesised logic's leakage at ff_hot is
-       recorded in the datasheet notes.
+       recorded in Recorded runs, section Sequencer leakage (seqleak bench).
    * - R3
      - With the 16 MHz clock running in power-down, each clocked flip-flop
        draws 0.3 to 0.46 uA, so the limit is met only with the clock stopped.
@@ -73,7 +73,8 @@ names the bench or run that covers each case, or says why there is none yet.
      - Medium
      - The shifter's flip and turn-off are required at that crossing and at
        ff, 105 C, VDDA 3.0 V, VDD 1.32 V.
-     - lshift bench at both crossings, run outside CI.
+     - lshift bench at both crossings, run outside CI and recorded in
+       Recorded runs, section Level-shifter supply crossings.
    * - R8
      - A running clock puts 3,200 edges in each 10 kHz period, so each THD run
        takes over 20 minutes.

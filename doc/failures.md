@@ -29,3 +29,8 @@ Each failure met while the blocks were designed, with its cause and the fix.
 **pwrctl drew 9 to 14 nA after a 1 us power-down.** With the switch open, VDD_SW sagged slowly on its 9.6 pF, and its fall coupled through the switch's gate and junction capacitance into pd_hv and VDD. An NMOS now empties VDD_SW in power-down, which gives 1.6 nA at ff_hot.
 
 **The reset release spread from 45 to 132 ns over the corners.** A thick-oxide threshold on 1.08 V and a PMOS in series with the RC caused it. Feeding the resistor straight from VDD_SW and reading it with a thin-oxide inverter narrowed it to 62 to 92 ns.
+
+## Whole channel
+
+**The top-level benches stopped with 'timestep too small'.** With DC supplies the operating point of the whole channel did not converge, and once it did, the kit's MOS models stalled the transient at clock edges that passed through the kit's clock buffer. Every top-level bench now ramps both supplies from zero in 100 ns with pd held high, caps the step at 0.5 ns and sets trtol=1, which the clocked benches state in a comment.
+
