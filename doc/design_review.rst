@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and
-were given only the requirements and the plan. Each finding below was worked
-through as a concrete case, and the plan was fixed before the circuits were
-drawn up. A second reading of the plan added cases S1 to S4. The last column
-names the bench or run that covers each case, or says why there is none yet.
+The plan was reviewed before design work from the requirements and the plan
+alone. Each finding below was worked through as a concrete case, and the plan
+was fixed before the circuits were drawn up. A second reading of the plan added
+cases S1 to S4. The last column names the bench or run that covers each case,
+or says why there is none yet.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,8 @@ names the bench or run that covers each case, or says why there is none yet.
      - High
      - The buffer's THD is simulated with 30 mismatch seeds and held to
        -62 dBc at three sigma, and the input pairs are sized for it.
-     - thd_mismatch row of the project (buffer and bias, 30 seeds).
+     - thd_mismatch row of the project (buffer and bias, 30 seeds at each
+       of tt, ss_cold and ff_hot).
    * - S2
      - A 30 ns pd pulse between clock edges restarts the analog blocks while
        the sequencer stays in ON with ready high, so the ADC converts an

@@ -22,3 +22,18 @@ The level shifter was simulated alone, driven by a kit inverter and loaded with 
 |---|---|---|---|---|
 | ss, -40 C, VDDA 3.6 V, VDD 1.08 V | 30.2 | 3.1 | 27.0 | 0.83 |
 | ff, 105 C, VDDA 3.0 V, VDD 1.32 V | 26.0 | 2.2 | 23.8 | 10.8 |
+
+## Power-down current at ss_cold
+
+At ss_cold the pd row reads 54.7 nA, above its tt (17.5 nA) and ff_hot (30.7 nA) figures. The current is still falling when the row's window closes. The pd bench's ss_cold deck, as written by `signoff run`, was extended to 9 us and run in ngspice directly, averaging the VDDA current over each microsecond (schematic).
+
+| Window after pd rises at 1.6 us (us) | VDDA current (nA) |
+|---|---|
+| 0.9 to 1.9 | 104.0 |
+| 1.9 to 2.9 (the row's window) | 54.7 |
+| 2.9 to 3.9 | 36.4 |
+| 3.9 to 4.9 | 26.3 |
+| 4.9 to 5.9 | 17.0 |
+| 5.9 to 6.9 | 9.0 |
+
+The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot.
