@@ -15,7 +15,29 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with each block's estimated wire loads, in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which calls `signoff run signoff/motmux.toml`). No block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -82.6 dBc | ss_cold |
+| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -66.6 dBc | ss_cold |
+| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 545 ns | ss_cold |
+| Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | ss_cold |
+| Wake-up from pd release to 1 mV | 2000 ns | 1453 ns | ss_cold |
+| Power-down current, clock running | 200 nA | 54.7 nA | ss_cold |
+| Active current | 500 uA | 222 uA | tt only |
+| Offset, mean plus three sigma of 30 seeds at 0.3 V, 1.65 V and 2.7 V | 9 mV | 4.46 mV | tt only, 2.7 V |
+| Channels within 9 mV of their input, whole circuit with its logic | 8 | 8 | every corner |
+| Phase margin in unity gain with 5 pF, at three input levels | 60 deg | 67.8 deg | ff_hot |
+| Bias start-up after power-down release | 500 ns | 85 ns | ss_cold |
+| A 30 ns pd pulse restarts the sequencer | restart | restart | every corner |
+| ready low through power-down | low | low | every corner |
+
+The power-down current at ss_cold is still falling when the row reads it. Recorded runs (section Power-down current at ss_cold) shows it falling to 9 nA about 6 us into power-down.
+
+The Verilog-A model and its agreement row, the sequencer's logic bench, reset test and OpenROAD flow, and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
+
+The whole CI run took 47 minutes on 8 cores, which misses the 30 minutes that the specification aims at. The clocked top-level benches at ss_cold set that time, and the wake-up bench alone takes about 40 minutes there. The THD and crosstalk benches stop the clock once ready is high to keep their runs short.
 
 ## Ports
 
