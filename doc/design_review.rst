@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work from the requirements and the plan
 alone. Each finding below was worked through as a concrete case, and the plan
 was fixed before the circuits were drawn up. A second reading of the plan added
-cases S1 to S4. The last column names the bench or run that covers each case,
-or says why there is none yet.
+cases S1 to S4. The figures in the failing-case column are the review's own
+estimates from the plan, not simulated here. The last column names the bench or
+run that covers each case, or says why there is none yet.
 
 .. list-table::
    :header-rows: 1

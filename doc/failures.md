@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while the blocks were designed, with its cause and the fix.
+Each failure met while the blocks were designed, with its cause and the fix. Figures in the sizing flow's section come from the posynomial models and the geometric program, except the ron bench's, which are schematic. Every other figure is from a schematic simulation of the block's bench, made while the block was designed. Those runs were not kept, and the current figures of every row are in the README.
 
 ## Sizing flow
 
