@@ -37,7 +37,7 @@ The power-down current at ss_cold is still falling when the row reads it. Record
 
 The Verilog-A model and its agreement row, the sequencer's logic bench, reset test and OpenROAD flow, and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
-The whole CI run took 47 minutes on 8 cores, which misses the 30 minutes that the specification aims at. The clocked top-level benches at ss_cold set that time, and the wake-up bench alone takes about 40 minutes there. The THD and crosstalk benches stop the clock once ready is high to keep their runs short.
+The whole CI run took 49 minutes on 8 cores, which misses the 30 minutes that the specification aims at. The clocked top-level benches at ss_cold set that time, and the wake-up bench alone takes about 40 minutes there. The THD and crosstalk benches stop the clock once ready is high to keep their runs short.
 
 ## Ports
 
