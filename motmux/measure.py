@@ -98,6 +98,25 @@ def tone(time, values, freq, periods, harmonic=1, points=1024):
     return 2 * math.hypot(real, imag) / count
 
 
+def mean_over(time, values, freq, periods, points=1024):
+    """Mean of a waveform over the last whole periods of the record."""
+    stop = time[-1]
+    start = stop - periods / freq
+    if start < time[0]:
+        raise MeasureError(f"the record is shorter than {periods} periods of {freq:.6g} Hz")
+    count = points * periods
+    grid = [start + (stop - start) * index / count for index in range(count)]
+    return sum(interpolate(time, values, grid)) / count
+
+
+def lowest_over(time, values, freq, periods):
+    """Least sample of a waveform over the last whole periods of the record."""
+    start = time[-1] - periods / freq
+    if start < time[0]:
+        raise MeasureError(f"the record is shorter than {periods} periods of {freq:.6g} Hz")
+    return min(value for point, value in zip(time, values) if point >= start)
+
+
 def thd_dbc(time, values, freq, periods=1, harmonics=9):
     """Total harmonic distortion, harmonics 2 to N against the fundamental, in dBc."""
     fundamental = tone(time, values, freq, periods)
@@ -116,12 +135,7 @@ def settle_time(time, values, start, band, stop=None, hold=100e-9):
     after its last excursion has not shown that it settled, so its whole span is
     returned with settled False.
     """
-    stop = time[-1] if stop is None else stop
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the record")
-    window = [(point, value) for point, value in zip(time, values) if start <= point <= stop]
-    if len(window) < 2:
-        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s holds fewer than two samples")
+    window = window_samples(time, values, start, stop)
     final = window[-1][1]
     last_outside = start
     for point, value in window:
@@ -130,6 +144,22 @@ def settle_time(time, values, start, band, stop=None, hold=100e-9):
     if window[-1][0] - last_outside < hold:
         return window[-1][0] - start, False
     return last_outside - start, True
+
+
+def window_samples(time, values, start, stop=None):
+    """The (time, value) pairs from start to stop, at least two of them."""
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the record")
+    window = [(point, value) for point, value in zip(time, values) if start <= point <= stop]
+    if len(window) < 2:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s holds fewer than two samples")
+    return window
+
+
+def final_error(time, values, start, target, stop=None):
+    """Final value of a window minus the level that it must reach."""
+    return window_samples(time, values, start, stop)[-1][1] - target
 
 
 def worst_window(results):
@@ -159,14 +189,20 @@ def run(arguments):
     ratio.add_argument("--freq", type=float, required=True)
     ratio.add_argument("--periods", type=int, default=1)
     ratio.add_argument("--name", default="tone_db")
+    ratio.add_argument("--centre", help="column whose mean the signal's mean must match")
+    ratio.add_argument("--high", help="COLUMN=VOLTS, a column that must stay above VOLTS")
+    ratio.add_argument("--tolerance", type=float, default=9e-3)
 
     settle = commands.add_parser("settle", help="settling time to a band around the final value")
     settle.add_argument("--wave", required=True)
     settle.add_argument("--marks", required=True)
     settle.add_argument("--window", action="append", required=True,
-                        help="NAME:START[:STOP], START and STOP naming marks; repeat for more")
+                        help="NAME:START[:STOP]=TARGET, START and STOP naming marks, TARGET in "
+                             "volts or naming a mark; repeat for more")
     settle.add_argument("--signal", default="v(out)")
     settle.add_argument("--band", type=float, default=1e-3)
+    settle.add_argument("--tolerance", type=float, default=9e-3,
+                        help="largest distance of a window's final value from its target")
     settle.add_argument("--name", help="figure for the worst window, when there are several")
 
     args = parser.parse_args(arguments)
@@ -180,33 +216,78 @@ def run(arguments):
         figure = thd_dbc(time, values, args.freq, args.periods)
         print(f"{args.name} = {figure:.3f}")
     elif args.command == "tone":
-        signal = tone(time, column(columns, args.signal, wave_path), args.freq, args.periods)
+        values = column(columns, args.signal, wave_path)
+        signal = tone(time, values, args.freq, args.periods)
         reference = tone(time, column(columns, args.reference, wave_path), args.freq, args.periods)
         if reference <= 0:
             raise MeasureError(f"{wave_path}: the reference {args.reference} carries no tone")
         print(f"{args.name} = {20 * math.log10(max(signal, 1e-30) / reference):.3f}")
+        problems = []
+        if args.centre:
+            level = mean_over(time, column(columns, args.centre, wave_path), args.freq, args.periods)
+            offset = mean_over(time, values, args.freq, args.periods) - level
+            print(f"{args.name.rsplit('_', 1)[0]}_centre_error_mv = {offset * 1e3:.3f}")
+            if abs(offset) > args.tolerance:
+                problems.append(f"{args.signal} sits {offset * 1e3:.1f} mV from the mean of {args.centre}")
+        if args.high:
+            name, equals, volts = args.high.rpartition("=")
+            try:
+                threshold = float(volts)
+            except ValueError:
+                threshold = None
+            if not equals or not name or threshold is None:
+                raise MeasureError(f"--high {args.high} is not COLUMN=VOLTS")
+            lowest = lowest_over(time, column(columns, name, wave_path), args.freq, args.periods)
+            if lowest <= threshold:
+                problems.append(f"{name} falls to {lowest:.3f} V, not above {threshold:g} V")
+        if problems:
+            raise MeasureError(f"{wave_path}: " + "; ".join(problems))
     else:
         marks_path = folder / args.marks
         marks = read_marks(marks_path)
         values = column(columns, args.signal, wave_path)
         results = {}
+        problems = []
         for window in args.window:
-            parts = window.split(":")
-            if len(parts) not in (2, 3) or not all(parts):
-                raise MeasureError(f"window {window} is not NAME:START[:STOP]")
+            span, equals, target_text = window.partition("=")
+            parts = span.split(":")
+            if not equals or not target_text or len(parts) not in (2, 3) or not all(parts):
+                raise MeasureError(f"window {window} is not NAME:START[:STOP]=TARGET")
             for mark in parts[1:]:
                 if mark not in marks:
                     raise MeasureError(f"{marks_path}: no mark {mark}")
+            target = target_level(target_text, marks, marks_path)
+            name, start = parts[0], marks[parts[1]]
             stop = marks[parts[2]] if len(parts) == 3 else None
-            results[parts[0]] = settle_time(time, values, marks[parts[1]], args.band, stop)
-        for name, (seconds, settled) in results.items():
-            print(f"{name} = {seconds * 1e9:.2f}")
-            print(f"{name.rsplit('_', 1)[0]}_settled = {int(settled)}")
+            results[name] = settle_time(time, values, start, args.band, stop)
+            error = final_error(time, values, start, target, stop)
+            base = name.rsplit("_", 1)[0]
+            print(f"{name} = {results[name][0] * 1e9:.2f}")
+            print(f"{base}_settled = {int(results[name][1])}")
+            print(f"{base}_final_error_mv = {error * 1e3:.3f}")
+            if abs(error) > args.tolerance:
+                problems.append(f"{name} ends {error * 1e3:.1f} mV from its target {target:g} V")
+            if not results[name][1]:
+                problems.append(f"{name} has not settled {args.band * 1e3:g} mV before its end")
         if args.name:
             _, seconds, settled = worst_window(results)
             print(f"{args.name} = {seconds * 1e9:.2f}")
             print(f"{args.name.rsplit('_', 1)[0]}_settled = {int(settled)}")
+        if problems:
+            raise MeasureError(f"{wave_path}: " + "; ".join(problems))
 
+
+def target_level(text, marks, marks_path):
+    """A window's target, in volts or as the name of a mark."""
+    try:
+        level = float(text)
+    except ValueError:
+        if text not in marks:
+            raise MeasureError(f"{marks_path}: target {text} is neither a number nor a mark") from None
+        return marks[text]
+    if not math.isfinite(level):
+        raise MeasureError(f"target {text} is not finite")
+    return level
 
 def main():
     try:

@@ -54,6 +54,44 @@ def test_tone_ratio_sign(tmp_path, monkeypatch, capsys):
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(60.0, abs=0.05)
 
 
+def tone_case(tmp_path, monkeypatch, output_level, ready_level):
+    time = uneven_time(4e-6, 8000)
+    source = [1.65 + math.sin(2 * math.pi * 1e6 * point) for point in time]
+    output = [output_level + 0.001 * math.sin(2 * math.pi * 1e6 * point) for point in time]
+    selected = [1.65] * len(time)
+    ready = [ready_level if point > 3.5e-6 else 1.2 for point in time]
+    write_wave(tmp_path / "xtalk.txt", ["time", "v(out)", "v(src1)", "v(src0)", "v(ready)"],
+               zip(time, output, source, selected, ready))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return ["tone", "--wave", "xtalk.txt", "--reference", "v(src1)", "--freq", "1e6",
+            "--periods", "2", "--name", "xtalk_db", "--centre", "v(src0)", "--high", "v(ready)=0.6"]
+
+
+def test_tone_needs_the_output_at_its_level(tmp_path, monkeypatch, capsys):
+    measure.run(tone_case(tmp_path, monkeypatch, 1.654, 1.2))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["xtalk_db"]) == pytest.approx(-60.0, abs=0.05)
+    assert float(lines["xtalk_centre_error_mv"]) == pytest.approx(4.0, abs=0.01)
+
+    # a dead output carries no tone, so it must fail rather than read as low crosstalk
+    with pytest.raises(measure.MeasureError, match="sits -1650.0 mV"):
+        measure.run(tone_case(tmp_path, monkeypatch, 0.0, 1.2))
+    with pytest.raises(measure.MeasureError, match="sits 20.0 mV"):
+        measure.run(tone_case(tmp_path, monkeypatch, 1.67, 1.2))
+
+
+def test_tone_needs_ready_high(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError, match="v\\(ready\\) falls to 0.000 V"):
+        measure.run(tone_case(tmp_path, monkeypatch, 1.65, 0.0))
+    command = tone_case(tmp_path, monkeypatch, 1.65, 1.2)
+    with pytest.raises(measure.MeasureError, match="not COLUMN=VOLTS"):
+        measure.run(command[:-1] + ["v(ready)=high"])
+    with pytest.raises(measure.MeasureError, match="no column v\\(rdy\\)"):
+        measure.run(command[:-1] + ["v(rdy)=0.6"])
+    with pytest.raises(measure.MeasureError, match="no column v\\(src9\\)"):
+        measure.run(command[:-3] + ["v(src9)", "--high", "v(ready)=0.6"])
+
+
 def test_settle_known_answer():
     start, tau, step = 1e-6, 50e-9, 2.4
     time = uneven_time(4e-6, 40000)
@@ -110,7 +148,7 @@ def test_settle_command(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     measure.run(["settle", "--wave", "wake.txt", "--marks", "wake.marks", "--window",
-                 "up_ns:first_s:second_s", "--window", "down_ns:second_s", "--name", "wake_ns"])
+                 "up_ns:first_s:second_s=2.0", "--window", "down_ns:second_s=0.5", "--name", "wake_ns"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["up_ns"]) == pytest.approx(100 * math.log(1e3), rel=0.01)
     assert float(lines["down_ns"]) == pytest.approx(200 * math.log(1.5e3), rel=0.01)
@@ -119,9 +157,70 @@ def test_settle_command(tmp_path, monkeypatch, capsys):
 
     with pytest.raises(measure.MeasureError, match="no mark third_s"):
         measure.run(["settle", "--wave", "wake.txt", "--marks", "wake.marks",
-                     "--window", "x_ns:third_s"])
+                     "--window", "x_ns:third_s=1"])
     with pytest.raises(measure.MeasureError, match="not NAME:START"):
         measure.run(["settle", "--wave", "wake.txt", "--marks", "wake.marks", "--window", "x_ns"])
+    with pytest.raises(measure.MeasureError, match="not NAME:START"):
+        measure.run(["settle", "--wave", "wake.txt", "--marks", "wake.marks",
+                     "--window", "x_ns:first_s"])
+    with pytest.raises(measure.MeasureError, match="neither a number nor a mark"):
+        measure.run(["settle", "--wave", "wake.txt", "--marks", "wake.marks",
+                     "--window", "x_ns:first_s=high"])
+
+
+def settle_case(tmp_path, monkeypatch, values_of, marks="start_s = 1e-06\ntarget_s = 2.7\n"):
+    time = uneven_time(4e-6, 40000)
+    write_wave(tmp_path / "settle.txt", ["time", "v(out)"], zip(time, [values_of(t) for t in time]))
+    (tmp_path / "settle.marks").write_text(marks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return ["settle", "--wave", "settle.txt", "--marks", "settle.marks"]
+
+
+def test_settle_output_that_never_moves_fails(tmp_path, monkeypatch, capsys):
+    command = settle_case(tmp_path, monkeypatch, lambda point: 0.3)
+    with pytest.raises(measure.MeasureError, match="2400.0 mV from its target 2.7 V"):
+        measure.run(command + ["--window", "settle_ns:start_s=2.7"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["settle_ns"]) == 0.0
+    assert float(lines["settle_final_error_mv"]) == pytest.approx(-2400.0)
+
+
+def test_settle_to_the_wrong_level_fails(tmp_path, monkeypatch, capsys):
+    def wrong(point):
+        return 0.3 if point < 1e-6 else 2.68 - 2.38 * math.exp(-(point - 1e-6) / 50e-9)
+    command = settle_case(tmp_path, monkeypatch, wrong)
+    with pytest.raises(measure.MeasureError, match="-20.0 mV from its target"):
+        measure.run(command + ["--window", "settle_ns:start_s=target_s"])
+
+    # the same step passes against a target 5 mV away, in either direction
+    for target in ("2.685", "2.675"):
+        measure.run(command + ["--window", f"settle_ns:start_s={target}"])
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(lines["settle_ns"]) == pytest.approx(50 * math.log(2.38e3), rel=0.01)
+        assert abs(float(lines["settle_final_error_mv"])) == pytest.approx(5.0, abs=0.01)
+
+
+def test_settle_window_cut_off_fails(tmp_path, monkeypatch):
+    def slow(point):
+        return 0.3 if point < 1e-6 else 2.7 - 2.4 * math.exp(-(point - 1e-6) / 600e-9)
+    command = settle_case(tmp_path, monkeypatch, slow)
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.run(command + ["--window", "settle_ns:start_s=2.7", "--tolerance", "0.1"])
+
+
+def test_each_window_judged_alone(tmp_path, monkeypatch):
+    # the second window holds its old level, which the worst of the two would hide
+    def values_of(point):
+        if point < 1e-6:
+            return 0.0
+        if point < 2.5e-6:
+            return 2.7 - 2.7 * math.exp(-(point - 1e-6) / 50e-9)
+        return 2.7
+    marks = "start_a = 1e-06\nend_a = 2.4e-06\nstart_b = 2.5e-06\n"
+    command = settle_case(tmp_path, monkeypatch, values_of, marks)
+    with pytest.raises(measure.MeasureError, match="low_ns ends 2400.0 mV"):
+        measure.run(command + ["--window", "high_ns:start_a:end_a=2.7",
+                               "--window", "low_ns:start_b=0.3", "--name", "wake_ns"])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -152,7 +251,7 @@ def test_missing_inputs_fail(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError, match="shorter than"):
         measure.run(["thd", "--wave", "thd.txt", "--signal", "v(x)", "--freq", "1e3"])
 
-    settle = ["settle", "--wave", "thd.txt", "--signal", "v(x)", "--window", "x_ns:start_s"]
+    settle = ["settle", "--wave", "thd.txt", "--signal", "v(x)", "--window", "x_ns:start_s=1"]
     with pytest.raises(measure.MeasureError, match="no such mark"):
         measure.run(settle + ["--marks", "none.marks"])
     (tmp_path / "bad.marks").write_text("start_s 1e-6\n")
