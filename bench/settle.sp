@@ -1,6 +1,9 @@
 motmux settling: channel change from 0.3 V to 2.7 V
-.include harness.sp
-.option trtol=1
+.include channel_rig.sp
+
+* Factor with KLU. Under the global reltol the default Sparse 1.3 slews this step
+* about 70 ns early at ss_cold, and at reltol=1e-6 both solvers agree with KLU.
+.option klu
 
 * ramp the supplies with pd high, so the run starts from an all-zero operating point
 Vvdda VDDA 0 pwl(0 0 100n {vdd})
@@ -17,31 +20,41 @@ Vsrc5 src5 0 {vdd/2}
 Vsrc6 src6 0 {vdd/2}
 Vsrc7 src7 0 {vdd/2}
 
-* wake on channel 0, then select channel 1 mid-cycle at 1557 ns
-Vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 30.25n 62.5n)
-Vrst rst_src 0 pwl(0 0 120n 0 121n {vdd_logic})
+* release pd at 150 ns
 Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0)
-Vsel0 sel0_src 0 pwl(0 0 1557n 0 1558n {vdd_logic})
-Vsel1 sel1_src 0 0
-Vsel2 sel2_src 0 0
 
-Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
-+ out ready VDDA VDD VDRV 0 rig
+* The shifters are driven from kit cells instead of the sequencer. The steps follow
+* the sequencer at tt with a 16 MHz clock: en on the rising edge at 385 ns, channel 0
+* with park low eight edges later at 885 ns, and ready_core on the next edge. The
+* change to channel 1 lands on the edge at 1572.5 ns, where the sequencer registers
+* a select that moved at 1557 ns, and both switch lines move on that one edge.
+Ven en_src 0 pwl(0 0 385n 0 386n {vdd_logic})
+Vpark park_src 0 pwl(0 0 100n {vdd_logic} 885n {vdd_logic} 886n 0)
+Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0)
+Vsw1 sw1_src 0 pwl(0 0 1572.5n 0 1573.5n {vdd_logic})
+Vsw_off sw_off 0 0
+Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic})
+
+Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
++ sw0_src sw1_src sw_off sw_off sw_off sw_off sw_off sw_off ready_src
++ out ready VDDA VDD VDRV 0 channel_rig
 
 .control
 set num_threads=1
-save v(out) v(xrig.clk) v(xrig.xdut.on0) v(xrig.xdut.on1)
-* The kit's MOS models stop with 'timestep too small' at clock edges unless the
-* step is held to 0.5 ns and the truncation error is tightened (.option trtol=1).
-tran 1n 4.1u 0 0.5n
+save v(out) v(src1) v(sw1_src) v(xrig.xchannel.on0) v(xrig.xchannel.on1)
+* Stop 1.5 us after the change, which leaves room for a settling time at the
+* 1000 ns limit and the measure's 100 ns hold.
+tran 1n 3.1u
 
-* start at the clock edge that registers the new select
-meas tran start_s when v(xrig.clk)=0.5 rise=1 td=1557n
+* start at the edge that moves the switch lines, and aim at the selected source
+meas tran start_s when v(sw1_src)=0.5 rise=1
+meas tran target_s find v(src1) at=1557n
 echo "start_s = $&start_s" > settle.marks
+echo "target_s = $&target_s" >> settle.marks
 
 * break-before-make gap between the two switches
-meas tran open_s when v(xrig.xdut.on0)=1.5 fall=1 td=1557n
-meas tran close_s when v(xrig.xdut.on1)=1.5 rise=1 td=1557n
+meas tran open_s when v(xrig.xchannel.on0)=1.5 fall=1 td=1557n
+meas tran close_s when v(xrig.xchannel.on1)=1.5 rise=1 td=1557n
 let bbm_gap = (close_s - open_s) * 1e9
 echo "bbm_gap_ns = $&bbm_gap"
 

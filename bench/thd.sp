@@ -1,9 +1,10 @@
 motmux distortion at 10 kHz, 2.4 Vpp at mid-supply
-.include harness.sp
+.include channel_rig.sp
 
-* Tighten the tolerances for a small tone, and the truncation error so that the
-* kit's MOS models get past the clock edges without a step limit.
-.option reltol=1e-5 trtol=1
+* Tighten the tolerance for a small tone, and factor with KLU. At this reltol the
+* default Sparse 1.3 adds a second harmonic near -87 dBc that is not in the circuit.
+* It goes away at reltol=1e-6, where Sparse gives the same spectrum as KLU.
+.option reltol=1e-5 klu
 
 * ramp the supplies with pd high, so the run starts from an all-zero operating point
 Vvdda VDDA 0 pwl(0 0 100n {vdd})
@@ -20,31 +21,39 @@ Vsrc5 src5 0 {vdd/2}
 Vsrc6 src6 0 {vdd/2}
 Vsrc7 src7 0 {vdd/2}
 
-* the clock stops after 24 cycles, once ready is high, because a running clock
-* adds 3,200 edges a period; the sequencer's state is static from then on
-Vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 30.25n 62.5n 24)
-Vrst rst_src 0 pwl(0 0 120n 0 121n {vdd_logic})
+* release pd at 150 ns
 Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0)
-Vsel0 sel0_src 0 0
-Vsel1 sel1_src 0 0
-Vsel2 sel2_src 0 0
 
-Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
-+ out ready VDDA VDD VDRV 0 rig
+* The shifters are driven from kit cells instead of the sequencer, which holds its
+* outputs static once ready is high. The steps follow the sequencer at tt with a
+* 16 MHz clock: en on the rising edge at 385 ns, channel 0 with park low eight
+* edges later at 885 ns, and ready_core on the next edge.
+Ven en_src 0 pwl(0 0 385n 0 386n {vdd_logic})
+Vpark park_src 0 pwl(0 0 100n {vdd_logic} 885n {vdd_logic} 886n 0)
+Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic})
+Vsw_off sw_off 0 0
+Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic})
+
+Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
++ sw0_src sw_off sw_off sw_off sw_off sw_off sw_off sw_off ready_src
++ out ready VDDA VDD VDRV 0 channel_rig
 
 .control
 set num_threads=1
 save v(out) v(ready)
-tran 10n 120u 0 40n
+* The measure reads the last 100 us, one coherent period of the tone, so the run
+* stops at 104 us and that period starts 3 us after ready. Steps of up to 40 ns,
+* four print steps, are allowed because the tone is slow.
+tran 10n 104u 0 40n
 
-* measure the last period, only with the channel connected
-meas tran ready_on min v(ready) from=1500n to=120u
+* write the waveform only with the channel connected
+meas tran ready_on min v(ready) from=1u to=104u
 if ready_on gt 0.5
   set wr_singlescale
   set wr_vecnames
   wrdata thd.txt v(out)
 else
-  echo "thd: ready is not high from 1500 ns on, so no waveform is written"
+  echo "thd: ready is not high from 1 us on, so no waveform is written"
 end
 .endc
 .end
