@@ -20,10 +20,11 @@ set num_threads=1
 set nfreqs=15
 set fourgridsize=4096
 
-
-* settle for one period, then take the second, which ends at the stop time
-tran 5n 200u 0 20n
-meas tran swing pp v(out) from=100u to=200u
+* The run starts from the operating point, so the loop has settled well within
+* 10 us. One 100 us period after that is coherent with the tone, and fourier
+* takes the last period before the stop time.
+tran 5n 110u 0 20n
+meas tran swing pp v(out) from=10u to=110u
 fourier 10k v(out)
 
 * A dead output has no fundamental, so report 0 dBc rather than divide by it.

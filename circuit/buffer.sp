@@ -3,7 +3,7 @@
 
 * bias references
 XMPREF ibn ibn VDDA VDDA sg13_hv_pmos w=10u l=2u ng=2 $ 10 uA sunk by ibn, 1.0 V below VDDA
-XMNREF ibp ibp VSS VSS sg13_hv_nmos w=4u l=3u ng=1 $ 10 uA sourced by ibp, 1.0 V above VSS
+XMNREF ibp ibp VSS VSS sg13_hv_nmos w=4u l=3u ng=2 $ 10 uA sourced by ibp, 1.0 V above VSS; 2 um fingers like its 2 um copies, which narrow-width error kept 5% low
 
 * pmos current sources
 XMPTAIL tail_p ibn VDDA VDDA sg13_hv_pmos w=20u l=2u ng=4 $ 20 uA tail, twice the reference
@@ -17,10 +17,10 @@ XMNSTACK ab_p ibp VSS VSS sg13_hv_nmos w=2u l=3u ng=1 $ 5 uA out of the pmos cla
 XMNCASP cas_p ibp VSS VSS sg13_hv_nmos w=2u l=3u ng=1 $ 5 uA out of the pmos cascode bias
 
 * input pairs
-XMN1 fold_top_left inn tail_n VSS sg13_hv_nmos w=72u l=4.3u ng=6 $ gm 150 uS at 10 uA; 310 um2, six times the geometric program's W 25 L 2, keeps the N-to-P offset step within the THD budget
-XMN2 fold_top_right inp tail_n VSS sg13_hv_nmos w=72u l=4.3u ng=6 $ matched to XMN1
-XMP1 fold_bot_left inn tail_p tail_p sg13_hv_pmos w=105u l=1.4u ng=7 $ W/L 75 for the nmos pair's gm; 147 um2 against the program's W 32 L 1, for the same step
-XMP2 fold_bot_right inp tail_p tail_p sg13_hv_pmos w=105u l=1.4u ng=7 $ matched to XMP1
+XMN1 fold_top_left inn tail_n VSS sg13_hv_nmos w=90u l=2.85u ng=20 $ geometric program W 90.30 L 2.84 (Device sizing report), set by the THD of the N-to-P step, the offset and the gm window
+XMN2 fold_top_right inp tail_n VSS sg13_hv_nmos w=90u l=2.85u ng=20 $ matched to XMN1
+XMP1 fold_bot_left inn tail_p tail_p sg13_hv_pmos w=103.4u l=1.65u ng=22 $ geometric program W 103.78 L 1.64, set by the THD of the N-to-P step at ss_cold and the offset at ff_hot
+XMP2 fold_bot_right inp tail_p tail_p sg13_hv_pmos w=103.4u l=1.65u ng=22 $ matched to XMP1
 
 * current switch
 XRSW tail_p switch_s VSS rppd w=0.5u l=30u $ 15.6 kOhm spreads the hand-over across 0.8 V of input
@@ -33,33 +33,33 @@ XMSWREF switch_ref switch_ref VSS VSS sg13_hv_nmos w=0.5u l=2.5u ng=1 $ 1.26 V a
 * in moderate inversion where both conduct.
 XMSWD switch switch switch_deg VSS sg13_hv_nmos w=16u l=4u ng=2 $ mirror input, runs below the tail's current density
 XRSWD switch_deg VSS VSS rppd w=0.5u l=24u $ 12.5 kOhm sets the bend of the tail current
-XMNTAIL tail_n switch VSS VSS sg13_hv_nmos w=4.6u l=4u ng=2 $ 22 uA at full hand-over, sized for equal gm at both ends
+XMNTAIL tail_n switch VSS VSS sg13_hv_nmos w=3.1u l=4u ng=2 $ 15 uA at full hand-over, sized for equal gm at both ends
 
 * summing sinks
-XMBREF bot_ref bot_ref bot_ref_s VSS sg13_hv_nmos w=24u l=3u ng=2 $ reference at the sinks' current density
+XMBREF bot_ref bot_ref bot_ref_s VSS sg13_hv_nmos w=4.32u l=1.25u ng=2 $ 0.4 of a sink at its length, so at the sinks' current density
 XRBREF bot_ref_s VSS VSS rppd w=1u l=31u $ 8.1 kOhm, 2.5 times the sinks' degeneration
-XMB1 fold_bot_left bot_ref bot_left_s VSS sg13_hv_nmos w=60u l=3u ng=4 $ 25 uA, 180 um2, degenerated instead of the program's W 26 L 4.3, whose 0.4 V Veff leaves the cascode no room at ff_hot
-XRB1 bot_left_s VSS VSS rppd w=4u l=49.2u $ 3.2 kOhm halves the sink's offset share; 4 um wide to match to 0.1%
-XMB2 fold_bot_right bot_ref bot_right_s VSS sg13_hv_nmos w=60u l=3u ng=4 $ matched to XMB1
+XMB1 fold_bot_left bot_ref bot_left_s VSS sg13_hv_nmos w=10.8u l=1.25u ng=4 $ 25 uA; geometric program W 10.81 L 1.25, set by its headroom at ss_cold, 2.7 V input
+XRB1 bot_left_s VSS VSS rppd w=4u l=49.2u $ 3.2 kOhm cuts the sink's offset share; 4 um wide to match to 0.1%
+XMB2 fold_bot_right bot_ref bot_right_s VSS sg13_hv_nmos w=10.8u l=1.25u ng=4 $ matched to XMB1
 XRB2 bot_right_s VSS VSS rppd w=4u l=49.2u $ matched to XRB1
 
 * nmos cascodes
 XMCN1 float_n cas_n fold_bot_left VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ low Vdsat keeps gate_n free at ff_hot
 XMCN2 gate_n cas_n fold_bot_right VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ matched to XMCN1
-XMCASN cas_n cas_n cas_n_s VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ short like the cascodes so that it tracks them over corners
-XRCASN cas_n_s VSS VSS rppd w=0.5u l=85u $ 44 kOhm lifts cas_n by the sinks' degeneration and Vdsat
+XMCASN cas_n cas_n cas_n_s VSS sg13_hv_nmos w=4u l=0.5u ng=2 $ replica of a cascode at its density with the whole sink current, so fold_bot sits near the resistor's drop
+XRCASN cas_n_s VSS VSS rppd w=0.5u l=125u $ 64 kOhm puts fold_bot about 0.33 V up at tt and 0.43 V at ff_hot
 
 * summing mirror
 XRT1 VDDA top_left_s VSS rppd w=4u l=36u $ 2.3 kOhm, 80 mV at 35 uA; 4 um wide to match to 0.1%
-XMT1 fold_top_left float_p top_left_s VDDA sg13_hv_pmos w=80u l=1u ng=4 $ 80 um2 at L 1 against the program's W 33 L 2.3, keeps the mirror pole at 40 MHz or more
+XMT1 fold_top_left float_p top_left_s VDDA sg13_hv_pmos w=37.6u l=1.25u ng=8 $ geometric program W 37.63 L 1.23, set by its headroom at ff_hot, 3.3 V input
 XRT2 VDDA top_right_s VSS rppd w=4u l=36u $ matched to XRT1
-XMT2 fold_top_right float_p top_right_s VDDA sg13_hv_pmos w=80u l=1u ng=4 $ matched to XMT1
+XMT2 fold_top_right float_p top_right_s VDDA sg13_hv_pmos w=37.6u l=1.25u ng=8 $ matched to XMT1
 
 * pmos cascodes
 XMCP1 float_p cas_p fold_top_left VDDA sg13_hv_pmos w=40u l=0.5u ng=2 $ low Vdsat keeps gate_p free at ff_hot
 XMCP2 gate_p cas_p fold_top_right VDDA sg13_hv_pmos w=40u l=0.5u ng=2 $ matched to XMCP1
-XRCASP VDDA cas_p_s VSS rppd w=0.5u l=30u $ 15.6 kOhm, the mirror's degeneration drop
-XMCASP cas_p cas_p cas_p_s VDDA sg13_hv_pmos w=0.5u l=0.5u ng=1 $ short like the cascodes
+XRCASP VDDA cas_p_s VSS rppd w=0.5u l=116.5u $ 60 kOhm puts fold_top about 0.33 V down at tt and 0.41 V at ff_hot
+XMCASP cas_p cas_p cas_p_s VDDA sg13_hv_pmos w=8u l=0.5u ng=2 $ replica of a cascode, as XMCASN
 
 * floating current source
 XMFN float_p ab_n float_n VSS sg13_hv_nmos w=8u l=0.5u ng=1 $ twice XMABN, carries the whole left branch at gate_n's level
@@ -75,8 +75,8 @@ XMD1N stack_n stack_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ XMNO over 14.8
 XMD2N ab_n ab_n stack_n VSS sg13_hv_nmos w=2u l=0.5u ng=1 $ XMABN over 2
 
 * output stage
-XMPO out gate_p VDDA VDDA sg13_hv_pmos w=46.8u l=0.4u ng=10 $ W 46.8 L 0.4 from the geometric program: output pole at ff_hot
-XMNO out gate_n VSS VSS sg13_hv_nmos w=14.8u l=0.45u ng=4 $ W 14.8 L 0.45 from the geometric program: output pole at ff_hot
+XMPO out gate_p VDDA VDDA sg13_hv_pmos w=46.8u l=0.4u ng=10 $ geometric program W 46.58 L 0.40, set by the output pole at ff_hot
+XMNO out gate_n VSS VSS sg13_hv_nmos w=14.8u l=0.45u ng=4 $ geometric program W 14.80 L 0.45, set by the output pole at ff_hot
 
 * miller compensation
 XRZ1 gate_p zero_p VSS rppd w=1u l=10u $ 2.6 kOhm cancels the right-half-plane zero, about 10 degrees

@@ -20,7 +20,8 @@ def write_synthetic_sweep(path):
     for w, l, current in GRID:
         rows.append({"w_um": w, "l_um": l, "ng": sweep.fingers(w), "id_ua": current,
                      "vsb_v": 0.0, "vds_v": 1.0, "vgs_v": 1.0, "vth_v": 0.6, "veff_v": 0.4,
-                     "gm_us": planted_value(w, l, current), "gds_us": 1.0, "coff_ff": 0.45 * w})
+                     "gm_us": planted_value(w, l, current), "gds_us": 1.0, "coff_ff": 0.45 * w,
+                     "vdsat_v": 0.2})
     sweep.write_sweep(path, "synthetic", Corner("tt", "tt", 3.3, 27.0), rows)
     return path
 
@@ -119,3 +120,21 @@ def test_non_positive_data_is_refused(values):
     points = np.array([[1.0], [2.0], [3.0], [4.0]])
     with pytest.raises(ValueError):
         fit.fit_posynomial(points, values, ("W",))
+
+
+def test_drain_shift_known_answer():
+    print("recover a DIBL slope of -22 mV/V through VDS 1 V")
+    vds = np.array([1.5, 2.0, 2.5, 3.0, 3.5])
+    shift = -0.022 * (vds - 1.0)
+    drain = fit.fit_drain_shift(vds, shift, 1.0)
+    assert drain.slope == pytest.approx(-0.022, rel=1e-9)
+    assert drain(3.3) == pytest.approx(-0.022 * 2.3, rel=1e-9)
+    assert drain(1.0) == 0.0
+
+
+@pytest.mark.parametrize("vds, shift", [([1.5], [-0.01]), ([1.0, 1.0], [0.0, 0.0]),
+                                        ([1.5, 2.0], [-0.01, float("nan")])])
+def test_drain_shift_refuses_bad_data(vds, shift):
+    print("refuse a drain-shift fit with too few, degenerate or garbled points")
+    with pytest.raises(ValueError):
+        fit.fit_drain_shift(vds, shift, 1.0)

@@ -16,7 +16,8 @@ TT = Corner("tt", "tt", 3.3, 27.0)
 def good_rows():
     return [{"w_um": 10.0, "l_um": 1.0, "ng": 2, "id_ua": 10.0 * k, "vsb_v": 0.0, "vds_v": 1.0,
              "vgs_v": 0.8 + 0.1 * k, "vth_v": 0.6, "veff_v": 0.2 + 0.1 * k,
-             "gm_us": 100.0 * k, "gds_us": 1.0 * k, "coff_ff": 4.5} for k in (1, 2, 3)]
+             "gm_us": 100.0 * k, "gds_us": 1.0 * k, "coff_ff": 4.5, "vdsat_v": 0.1 + 0.05 * k}
+            for k in (1, 2, 3)]
 
 
 def write_good(path):
@@ -41,7 +42,7 @@ def test_round_trip(tmp_path):
 def test_garbled_field_names_file_and_line(tmp_path):
     print("refuse a field that is not a number")
     path = write_good(tmp_path / "garbled.csv")
-    replace_line(path, 5, "10,1,2,20,0,1,0.9,0.6,0.3,2O0,2,4.5")
+    replace_line(path, 5, "10,1,2,20,0,1,0.9,0.6,0.3,2O0,2,4.5,0.2")
     with pytest.raises(sweep.SweepFileError, match=r"garbled\.csv:5: not a number"):
         sweep.read_sweep(path)
 
@@ -51,7 +52,7 @@ def test_truncated_mid_row(tmp_path):
     path = write_good(tmp_path / "cut.csv")
     text = path.read_text()
     path.write_text(text[:text.index("\n", text.index("10,1,2,20")) - 6])
-    with pytest.raises(sweep.SweepFileError, match=r"cut\.csv:5: expected 12 fields"):
+    with pytest.raises(sweep.SweepFileError, match=r"cut\.csv:5: expected 13 fields"):
         sweep.read_sweep(path)
 
 
@@ -98,7 +99,8 @@ def test_no_generator_line(tmp_path):
         sweep.read_sweep(path)
 
 
-@pytest.mark.parametrize("field, value", [(9, "-100"), (9, "0"), (11, "nan"), (4, "-0.5")])
+@pytest.mark.parametrize("field, value", [(9, "-100"), (9, "0"), (11, "nan"), (4, "-0.5"),
+                                          (12, "0")])
 def test_impossible_values(tmp_path, field, value):
     print(f"refuse {value} in column {sweep.COLUMNS[field]}")
     path = write_good(tmp_path / "value.csv")
@@ -144,7 +146,7 @@ def test_real_sweep_at_typical(tmp_path):
     path = tmp_path / "nmos_tt.csv"
     sweep.write_sweep(path, "sg13_hv_nmos", corner, rows)
     table = sweep.read_sweep(path)
-    main = table["vsb_v"] == 0
+    main = (table["vsb_v"] == 0) & (table["vds_v"] == 1.0)
     assert main.sum() > 100
 
     # threshold near the kit's 0.70 V, and square-law gm = 2 Id / Veff within 40 percent
@@ -153,6 +155,16 @@ def test_real_sweep_at_typical(tmp_path):
     ratio = table["gm_us"][strong] / (2 * table["id_ua"][strong] / table["veff_v"][strong])
     assert 0.6 < np.median(ratio) < 1.4
 
+    # saturation voltage below the swept |VDS| and rising with current at one geometry
+    assert np.all(table["vdsat_v"] < 0.8)
+    one = main & (table["w_um"] == 10) & (table["l_um"] == 1.0)
+    assert np.all(np.diff(table["vdsat_v"][one]) > 0)
+
     # threshold rises with source-to-bulk voltage
-    body = table["vth_v"][~main]
+    body = table["vth_v"][table["vsb_v"] > 0]
     assert np.all(np.diff(body) > 0)
+
+    # the gate voltage at fixed current falls as the drain rises (DIBL)
+    drain = (table["vsb_v"] == 0) & (table["vds_v"] != 1.0)
+    assert drain.sum() == len(sweep.DIBL_VDS_V)
+    assert np.all(np.diff(table["vgs_v"][drain]) < 0)

@@ -287,3 +287,28 @@ def fit_body_effect(vsb, shift):
 
     solution = least_squares(residual, x0=[0.5, 0.8], bounds=([0.0, 0.05], [5.0, 5.0]))
     return BodyEffect(float(solution.x[0]), float(solution.x[1]))
+
+
+@dataclass(frozen=True)
+class DrainShift:
+    """Gate voltage shift at fixed current, slope * (vds - reference), from DIBL."""
+
+    slope: float
+    reference: float
+
+    def __call__(self, vds):
+        return self.slope * (np.asarray(vds, dtype=float) - self.reference)
+
+
+def fit_drain_shift(vds, shift, reference):
+    """Slope of the gate voltage shift against VDS through the reference point."""
+    vds = np.asarray(vds, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if len(vds) < 2 or len(vds) != len(shift):
+        raise ValueError("the drain-shift fit needs two or more (vds, shift) pairs")
+    if not np.all(np.isfinite(vds)) or not np.all(np.isfinite(shift)):
+        raise ValueError("the drain-shift fit needs finite values")
+    step = vds - reference
+    if np.allclose(step, 0.0):
+        raise ValueError("the drain-shift fit needs VDS away from its reference")
+    return DrainShift(float(np.dot(step, shift) / np.dot(step, step)), float(reference))

@@ -8,10 +8,11 @@ from scipy.optimize import brentq, minimize
 
 from . import fit
 from .corners import load_buffer_targets, load_corners
-from .sweep import DEVICES, fingers, read_sweep, sweep_path
+from .sweep import DEVICES, VDS_V, read_sweep, sweep_path
 
 VARIABLES = ("W", "L", "Id")
-QUANTITIES = {"gm": "gm_us", "veff": "veff_v", "vth": "vth_v", "gds": "gds_us"}
+QUANTITIES = {"gm": "gm_us", "veff": "veff_v", "vth": "vth_v", "gds": "gds_us",
+              "vdsat": "vdsat_v"}
 FREE = (-3.0, 3.0)
 RISING = (0.0, 3.0)
 FALLING = (-3.0, 0.0)
@@ -20,6 +21,7 @@ EXPONENT_BOUNDS = {
     "veff": (FALLING, RISING, RISING),
     "vth": (FREE, FREE, FREE),
     "gds": (FREE, FREE, RISING),
+    "vdsat": (FALLING, RISING, RISING),
 }
 
 RON_MAX_OHM = 400.0
@@ -29,18 +31,30 @@ MUX_WIRE_FF = 11.0
 SWITCH_EDGE_V = 0.3
 SWITCH_STEP_V = 0.05
 WELL_SWITCH = (2.0, 0.4)
-WIDTH_RANGE_UM = (2.0, 100.0)
+WIDTH_RANGE_UM = (2.0, 200.0)
 LENGTH_MAX_UM = 5.0
-PAIR_LENGTH_UM = (1.0, 2.0)
+PAIR_LENGTH_UM = (1.0, 5.0)
 PAIR_GM_SPREAD = 1.35
-SUMMING_VEFF_MAX_V = 0.4
 PAIR_HEADROOM_V = 1.2
+INPUT_EDGE_V = 0.3
 OUTPUT_POLE_RATIO = 5.0
 DELVTO_MV_UM = {"sg13_hv_nmos": 7.0, "sg13_hv_pmos": 4.5}
 FACTUO_UM = {"sg13_hv_nmos": 0.005, "sg13_hv_pmos": 0.004}
 DIMENSION_SIGMA_UM = 0.003
+RPPD_SHEET_OHM = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_TC1 = 170e-6
+RPPD_NOMINAL_C = 27.0
+RPPD_WIDTH_GAIN_UM = 0.006
+RPPD_SHEET_MISMATCH_PCT_UM = 1.5
+RPPD_EDGE_MISMATCH_UM = 0.01
 REFERENCE_CURRENT_UA = 100.0
 BINDING_TOLERANCE = 1e-3
+
+# harmonics of a sharp step d at the centre of a sine of peak A, against the fundamental, times A / d
+STEP_HARMONICS = math.sqrt(0.5 - 4 / math.pi ** 2)
+HANDOVER_POINTS = 4096
+THD_GRID_SIGMAS = 9.0
+THD_GRID_POINTS = 40001
 
 
 # Device models
@@ -53,6 +67,7 @@ class DeviceModel:
     body: fit.BodyEffect
     veff_range: tuple
     current_range: tuple
+    drain: fit.DrainShift = None
 
     def gm(self, w, l, current):
         return float(self.fits["gm"].model(w, l, current))
@@ -66,13 +81,35 @@ class DeviceModel:
     def gds(self, w, l, current):
         return float(self.fits["gds"].model(w, l, current))
 
+    def vdsat(self, w, l, current):
+        return float(self.fits["vdsat"].model(w, l, current))
+
+    def vdsat_bound(self, w, l, current):
+        """Vdsat raised by its fit's largest error over the sweep, for headroom."""
+        return self.vdsat(w, l, current) * (1 + self.fits["vdsat"].max_error)
+
+    def vgs(self, w, l, current, vsb=0.0, vds=None):
+        """|VGS| at a current, with the body effect and, given |VDS|, the drain's pull."""
+        value = self.vth(w, l, current, vsb) + self.veff(w, l, current)
+        if vds is not None:
+            if self.drain is None:
+                raise ValueError(f"{self.device} {self.corner}: no drain-shift fit")
+            value += float(self.drain(vds))
+        return value
+
     def coff(self, w, l):
         return float(self.fits["coff"].model(w, l))
 
 
+def _reference_rows(rows, main, index):
+    return (main & (rows["w_um"] == rows["w_um"][index])
+            & (rows["l_um"] == rows["l_um"][index])
+            & (rows["id_ua"] == rows["id_ua"][index]))
+
+
 def build_model(device, corner, rows, log=print):
-    """Fit gm, Veff, Vt, gds, the off capacitance and the body effect of one sweep."""
-    main = rows["vsb_v"] == 0
+    """Fit gm, Veff, Vt, gds, Vdsat, the off capacitance, the body effect and the drain shift."""
+    main = (rows["vsb_v"] == 0) & (rows["vds_v"] == VDS_V)
     points = np.column_stack([rows["w_um"][main], rows["l_um"][main], rows["id_ua"][main]])
     fits = {}
     for name, column in QUANTITIES.items():
@@ -86,23 +123,35 @@ def build_model(device, corner, rows, log=print):
     fits["coff"] = fit.fit_posynomial(geometry[:, :2], geometry[:, 2], ("W", "L"), terms=3,
                                       bounds=(RISING, FREE))
 
-    body_rows = ~main
+    body_rows = rows["vsb_v"] > 0
     if not np.any(body_rows):
         raise ValueError(f"{device} {corner}: sweep has no body-effect rows")
     shifts, vsb = [], []
     for index in np.flatnonzero(body_rows):
-        reference = (main & (rows["w_um"] == rows["w_um"][index])
-                     & (rows["l_um"] == rows["l_um"][index])
-                     & (rows["id_ua"] == rows["id_ua"][index]))
+        reference = _reference_rows(rows, main, index)
         if not np.any(reference):
             raise ValueError(f"{device} {corner}: body row {index} has no VSB 0 reference")
         vsb.append(rows["vsb_v"][index])
         shifts.append(rows["vth_v"][index] - rows["vth_v"][reference][0])
     body = fit.fit_body_effect(vsb, shifts)
 
+    drain_rows = (rows["vsb_v"] == 0) & (rows["vds_v"] != VDS_V)
+    if not np.any(drain_rows):
+        raise ValueError(f"{device} {corner}: sweep has no drain-voltage rows")
+    shifts, vds = [], []
+    for index in np.flatnonzero(drain_rows):
+        reference = _reference_rows(rows, main, index)
+        if not np.any(reference):
+            raise ValueError(f"{device} {corner}: drain row {index} has no VDS "
+                             f"{VDS_V:g} V reference")
+        vds.append(rows["vds_v"][index])
+        shifts.append(rows["vgs_v"][index] - rows["vgs_v"][reference][0])
+    drain = fit.fit_drain_shift(vds, shifts, VDS_V)
+
     return DeviceModel(device, corner, fits, body,
                        (float(rows["veff_v"][main].min()), float(rows["veff_v"][main].max())),
-                       (float(rows["id_ua"][main].min()), float(rows["id_ua"][main].max())))
+                       (float(rows["id_ua"][main].min()), float(rows["id_ua"][main].max())),
+                       drain)
 
 
 def load_models(folder=None, log=print):
@@ -204,11 +253,6 @@ def output_gm_target_us(targets):
     return OUTPUT_POLE_RATIO * 2 * math.pi * targets.gbw_hz * targets.load_farad * 1e6 / 2
 
 
-def summing_current_ua(targets):
-    """Summing source current with the folded pair current added, the highest it carries."""
-    return (targets.summing_branch_amp + targets.pair_tail_amp / 2) * 1e6
-
-
 def beta_sigma(device, w, l):
     """Relative current-factor sigma of one device from L, W and mobility mismatch."""
     return math.sqrt((DIMENSION_SIGMA_UM / l) ** 2 + (DIMENSION_SIGMA_UM / w) ** 2
@@ -217,6 +261,25 @@ def beta_sigma(device, w, l):
 
 def vt_sigma_mv(device, w, l):
     return DELVTO_MV_UM[device] / math.sqrt(w * l)
+
+
+def rppd_ohm(geometry, corner):
+    """Resistance of an rppd resistor, W and L in um, at the corner's sheet and temperature."""
+    w, l = geometry
+    return (RPPD_SHEET_OHM[corner.res] * l / (w + RPPD_WIDTH_GAIN_UM)
+            * (1 + RPPD_TC1 * (corner.temp - RPPD_NOMINAL_C)))
+
+
+def rppd_sigma(geometry):
+    """Relative resistance sigma of one rppd resistor from sheet, width and length mismatch."""
+    w, l = geometry
+    return math.sqrt((RPPD_SHEET_MISMATCH_PCT_UM / 100 / math.sqrt(w * l)) ** 2
+                     + (RPPD_EDGE_MISMATCH_UM / math.sqrt(l) / w) ** 2
+                     + (RPPD_EDGE_MISMATCH_UM / math.sqrt(w) / l) ** 2)
+
+
+def input_range(vdd):
+    return INPUT_EDGE_V, vdd - INPUT_EDGE_V
 
 
 def active_pairs(vin, vdd):
@@ -232,36 +295,210 @@ def active_pairs(vin, vdd):
     raise ValueError(f"input {vin} V leaves neither pair conducting at VDDA {vdd} V")
 
 
-def offset_sigma_mv(models, sizes, targets, vin, vdd):
-    """Input-referred offset sigma (mV) with each pair's and summing source's share.
+def branch_currents(targets, scale, shares):
+    """Currents (uA) of one side of the buffer for the pairs' shares of the tail.
+
+    The summing sinks carry a fixed current, the PMOS pair's drain current folds out of
+    them into the cascodes, and the summing sources carry the cascode current plus the
+    NMOS pair's drain current.
+    """
+    pair = {kind: scale * targets.pair_tail_amp / 2 * 1e6 * share for kind, share in shares.items()}
+    sink = scale * targets.summing_branch_amp * 1e6
+    cascode = sink - pair.get("pmos", 0.0)
+    return {"pair": pair, "sink": sink, "cascode": cascode,
+            "source": cascode + pair.get("nmos", 0.0)}
+
+
+def _degenerated(model, w, l, current, resistance, geometry):
+    """Mismatch terms (uA per unit sigma) of a source degenerated by an rppd resistor."""
+    gm = model.gm(w, l, current)
+    loop = gm * 1e-6 * resistance
+    return {"vt": gm * vt_sigma_mv(model.device, w, l) * 1e-3 / (1 + loop),
+            "beta": current * beta_sigma(model.device, w, l) / (1 + loop),
+            "resistor": current * loop * rppd_sigma(geometry) / (1 + loop)}
+
+
+def offset_terms(models, sizes, targets, corner, vin):
+    """Input-referred offset (mV) per unit-sigma mismatch variable at `vin`.
 
     models maps "nmos" and "pmos" to device models; sizes maps "pair_nmos", "pair_pmos",
-    "sink_nmos" and "source_pmos" to (W, L).
+    "sink_nmos" and "source_pmos" to (W, L). Each device of a matched pair has its own
+    variables, and the two enter with opposite signs.
     """
-    pair_current = targets.pair_tail_amp / 2 * 1e6
-    variance = 0.0
-    gm = {}
-    for kind, share in active_pairs(vin, vdd).items():
-        w, l = sizes[f"pair_{kind}"]
-        gm[kind] = models[kind].gm(w, l, pair_current * share)
+    scale = targets.bias_scale(corner.name)
+    shares = active_pairs(vin, corner.vdd)
+    currents = branch_currents(targets, scale, shares)
+    gm = {kind: models[kind].gm(*sizes[f"pair_{kind}"], currents["pair"][kind]) for kind in shares}
     total_gm = sum(gm.values())
 
-    for kind, pair_gm in gm.items():
+    terms = {}
+    for kind in shares:
         model = models[kind]
         w, l = sizes[f"pair_{kind}"]
-        current = pair_current * active_pairs(vin, vdd)[kind]
-        pair_variance = 2 * (vt_sigma_mv(model.device, w, l) ** 2
-                             + (1e3 * current / pair_gm * beta_sigma(model.device, w, l)) ** 2)
-        variance += (pair_gm / total_gm) ** 2 * pair_variance
+        vt = gm[kind] * vt_sigma_mv(model.device, w, l) / total_gm
+        beta = 1e3 * currents["pair"][kind] * beta_sigma(model.device, w, l) / total_gm
+        for side, sign in (("1", 1.0), ("2", -1.0)):
+            terms[f"pair_{kind}{side} vt"] = sign * vt
+            terms[f"pair_{kind}{side} beta"] = sign * beta
 
-    source_current = summing_current_ua(targets)
-    for kind, name in (("nmos", "sink_nmos"), ("pmos", "source_pmos")):
-        model = models[kind]
-        w, l = sizes[name]
-        source_gm = model.gm(w, l, source_current)
-        variance += 2 * ((source_gm / total_gm * vt_sigma_mv(model.device, w, l)) ** 2
-                         + (1e3 * source_current / total_gm * beta_sigma(model.device, w, l)) ** 2)
-    return math.sqrt(variance)
+    summing = (("sink", "nmos", "sink_nmos", targets.sink_resistor_um),
+               ("source", "pmos", "source_pmos", targets.source_resistor_um))
+    for branch, kind, name, geometry in summing:
+        parts = _degenerated(models[kind], *sizes[name], currents[branch],
+                             rppd_ohm(geometry, corner), geometry)
+        for side, sign in (("1", 1.0), ("2", -1.0)):
+            for part, value in parts.items():
+                terms[f"{name}{side} {part}"] = sign * 1e3 * value / total_gm
+    return terms
+
+
+def offset_sigma_mv(models, sizes, targets, corner, vin):
+    return math.sqrt(sum(value ** 2 for value in offset_terms(models, sizes, targets,
+                                                              corner, vin).values()))
+
+
+def step_sigma_mv(models, sizes, targets, corner):
+    """Sigma of the offset step from the PMOS pair alone to the NMOS pair alone."""
+    low, high = input_range(corner.vdd)
+    bottom = offset_terms(models, sizes, targets, corner, low)
+    top = offset_terms(models, sizes, targets, corner, high)
+    return math.sqrt(sum((top.get(key, 0.0) - bottom.get(key, 0.0)) ** 2
+                         for key in sorted(set(top) | set(bottom))))
+
+
+def step_thd_dbc(step_mv, peak_v):
+    """THD of a sharp step of `step_mv` at the centre of a sine of peak `peak_v`."""
+    if step_mv <= 0:
+        raise ValueError(f"offset step must be positive, got {step_mv} mV")
+    return 20 * math.log10(step_mv * 1e-3 * STEP_HARMONICS / peak_v)
+
+
+def handover_harmonics(edges, centre, peak, points=HANDOVER_POINTS):
+    """Harmonics (rms against the fundamental) per volt of step, for a step spread in a line
+    between the hand-over's edges, on a sine of `peak` about `centre`."""
+    low, high = edges
+    if not high > low or peak <= 0:
+        raise ValueError(f"hand-over {edges} V or peak {peak} V cannot be used")
+    phase = 2 * math.pi * np.arange(points) / points
+    share = np.clip((centre + peak * np.sin(phase) - low) / (high - low), 0.0, 1.0)
+    spectrum = np.abs(np.fft.rfft(share)) * 2 / points
+    return float(np.sqrt(np.sum(spectrum[2:] ** 2))) / peak
+
+
+def thd_statistic(harmonics, step_sigma_mv, floor_dbc, samples):
+    """Mean, sigma and the row's figure (mean plus three sigma) of THD in dBc over seeds.
+
+    Each seed's THD adds the harmonics of its step, normal with `step_sigma_mv`, to the
+    floor in power. Also returns the standard error of the figure estimated from
+    `samples` seeds.
+    """
+    if step_sigma_mv <= 0 or harmonics <= 0:
+        raise ValueError("the THD statistic needs a positive step sigma and harmonic factor")
+    # A fine grid rather than Gauss-Hermite nodes, which miss the dip of the log near a
+    # zero step when the floor is far below the step's harmonics.
+    nodes = np.linspace(-THD_GRID_SIGMAS, THD_GRID_SIGMAS, THD_GRID_POINTS)
+    weights = np.exp(-nodes ** 2 / 2)
+    weights = weights / weights.sum()
+    floor = 10 ** (floor_dbc / 20)
+    thd = 10 * np.log10((harmonics * step_sigma_mv * 1e-3 * nodes) ** 2 + floor ** 2)
+    mean = float(np.dot(weights, thd))
+    sigma = math.sqrt(float(np.dot(weights, (thd - mean) ** 2)))
+    error = sigma * math.sqrt(1 / samples + 9 / (2 * (samples - 1)))
+    return mean, sigma, mean + 3 * sigma, error
+
+
+def thd_margin(models, sizes, targets, corner):
+    """dB by which the row's expected figure and one standard error stay below its limit."""
+    harmonics = handover_harmonics(targets.handover_v[corner.name], corner.vdd / 2,
+                                   targets.signal_peak_v)
+    _, _, figure, error = thd_statistic(harmonics, step_sigma_mv(models, sizes, targets, corner),
+                                        targets.matched_thd_dbc[corner.name],
+                                        targets.mismatch_samples)
+    return targets.thd_limit_dbc - (figure + error)
+
+
+def _settle(level, update, passes=6):
+    """Fixed-point iterate a node level whose own body effect moves it slightly."""
+    for _ in range(passes):
+        level = update(level)
+    return level
+
+
+def fold_levels(models, targets, corner, cascode_current, drains):
+    """Levels (V) of the fold nodes that the cascode bias sets for a cascode current (uA).
+
+    Each cascode gate is a diode-connected replica of its cascode on an rppd resistor,
+    at the cascode's current density when the cascode carries the whole sink current.
+    A fold node then sits one resistor drop from its rail, plus the replica's gate
+    voltage less the cascode's. The replica's drain sits at its gate and the cascode's
+    near its saturation voltage, so the drain shift is taken at each; drains gives the
+    levels (V) of the NMOS and PMOS cascodes' drains from their rails.
+    """
+    nmos, pmos = models["nmos"], models["pmos"]
+    scale = targets.bias_scale(corner.name)
+    bias = scale * targets.cascode_bias_amp * 1e6
+    levels = []
+    for model, replica, resistor, cascode, drain in (
+            (nmos, targets.nmos_cascode_bias_um, targets.nmos_cascode_resistor_um,
+             targets.nmos_cascode_um, drains[0]),
+            (pmos, targets.pmos_cascode_bias_um, targets.pmos_cascode_resistor_um,
+             targets.pmos_cascode_um, drains[1])):
+        drop = bias * 1e-6 * rppd_ohm(resistor, corner)
+        diode = _settle(model.vgs(*replica, bias, vsb=drop),
+                        lambda vgs: model.vgs(*replica, bias, vsb=drop, vds=vgs))
+        gate = drop + diode
+        levels.append(_settle(
+            gate - model.vgs(*cascode, cascode_current),
+            lambda level: gate - model.vgs(*cascode, cascode_current, vsb=max(level, 0.0),
+                                           vds=max(drain - level, 0.0))))
+    bottom, top = levels
+    return bottom, corner.vdd - top
+
+
+def headroom_margins(models, sizes, output, targets, corner):
+    """Spare voltage (V) of each stacked device at both ends of the input range.
+
+    output maps "nmos" and "pmos" to the output devices' (W, L). The output follows the
+    input in unity gain, which sets the output devices' VDS and so their gate levels.
+    """
+    nmos, pmos = models["nmos"], models["pmos"]
+    scale = targets.bias_scale(corner.name)
+    quiescent = scale * targets.output_quiescent_amp * 1e6
+    sink_r = rppd_ohm(targets.sink_resistor_um, corner)
+    source_r = rppd_ohm(targets.source_resistor_um, corner)
+    margins = {}
+    for vin in input_range(corner.vdd):
+        currents = branch_currents(targets, scale, active_pairs(vin, corner.vdd))
+        sink_drop = currents["sink"] * 1e-6 * sink_r
+        source_drop = currents["source"] * 1e-6 * source_r
+        cascode_n = nmos.vdsat_bound(*targets.nmos_cascode_um, currents["cascode"])
+        cascode_p = pmos.vdsat_bound(*targets.pmos_cascode_um, currents["cascode"])
+        gate_n = nmos.vgs(*output["nmos"], quiescent, vds=vin)
+        gate_p = corner.vdd - pmos.vgs(*output["pmos"], quiescent, vds=corner.vdd - vin)
+        bottom, top = fold_levels(models, targets, corner, currents["cascode"],
+                                  (gate_n, corner.vdd - gate_p))
+        mirror_gate = corner.vdd - source_drop - pmos.vgs(*sizes["source_pmos"],
+                                                          currents["source"], vsb=source_drop)
+
+        margins[("summing sink", vin)] = \
+            bottom - sink_drop - nmos.vdsat_bound(*sizes["sink_nmos"], currents["sink"])
+        margins[("summing source", vin)] = \
+            corner.vdd - source_drop - top - pmos.vdsat_bound(*sizes["source_pmos"], currents["source"])
+        margins[("NMOS cascode under gate_n", vin)] = gate_n - bottom - cascode_n
+        margins[("PMOS cascode over gate_p", vin)] = top - gate_p - cascode_p
+        margins[("PMOS cascode over the mirror gate", vin)] = top - mirror_gate - cascode_p
+
+        pair = currents["pair"]
+        if "pmos" in pair:
+            w, l = sizes["pair_pmos"]
+            tail = vin + pmos.vgs(w, l, pair["pmos"])
+            margins[("PMOS pair", vin)] = tail - bottom - pmos.vdsat_bound(w, l, pair["pmos"])
+        if "nmos" in pair:
+            w, l = sizes["pair_nmos"]
+            tail = _settle(vin - nmos.vgs(w, l, pair["nmos"]),
+                           lambda level: vin - nmos.vgs(w, l, pair["nmos"], vsb=max(level, 0.0)))
+            margins[("NMOS pair", vin)] = top - tail - nmos.vdsat_bound(w, l, pair["nmos"])
+    return margins
 
 
 # Solver
@@ -322,16 +559,18 @@ def _solve(start, lower, upper, objective, constraints):
 
 
 def binding(sizing):
-    """For each size, the constraint that holds it, and the sizes held by a bound."""
+    """For each size, the tight constraints that hold it, and the sizes held by a bound.
+
+    The tight constraints come most specific first (fewest sizes involved), then by margin,
+    so the first names what holds that size rather than a constraint it only takes part in.
+    """
     x, names, lower, upper = sizing.x, sizing.names, sizing.lower, sizing.upper
     notes = {name: [] for name in names}
     for name in names:
-        tight = {(c.corner, c.vin or 0.0, c.name): (c, c.margin(x))
-                 for c in sizing.constraints if name in c.variables}
-        tight = {key: value for key, value in tight.items() if value[1] < BINDING_TOLERANCE}
-        if tight:
-            key = worst_case({key: margin for key, (_, margin) in tight.items()})
-            notes[name].append(tight[key][0])
+        tight = [(len(c.variables), c.margin(x), c.corner, c.vin or 0.0, c.name, c)
+                 for c in sizing.constraints if name in c.variables]
+        tight = [entry for entry in tight if entry[1] < BINDING_TOLERANCE]
+        notes[name] = [entry[-1] for entry in sorted(tight, key=lambda entry: entry[:5])]
     bound_notes = {}
     for i, name in enumerate(names):
         if abs(math.log(x[i] / lower[i])) < 1e-3:
@@ -392,7 +631,29 @@ def size_tgate(models, corners):
     return sizing
 
 
-def size_buffer_input(models, corners, targets):
+HEADROOM_SIZES = {
+    "summing sink": ("Wsn", "Lsn"),
+    "summing source": ("Wsp", "Lsp"),
+    "NMOS cascode under gate_n": (),
+    "PMOS cascode over gate_p": (),
+    "PMOS cascode over the mirror gate": ("Wsp", "Lsp"),
+    "PMOS pair": ("Wpp", "Lpp"),
+    "NMOS pair": ("Wpn", "Lpn"),
+}
+
+
+def _buffer_models(models, corner):
+    return {"nmos": models[("sg13_hv_nmos", corner.name)],
+            "pmos": models[("sg13_hv_pmos", corner.name)]}
+
+
+def _input_sizes(x):
+    return {"pair_nmos": (x[0], x[1]), "pair_pmos": (x[2], x[3]),
+            "sink_nmos": (x[4], x[5]), "source_pmos": (x[6], x[7])}
+
+
+def size_buffer_input(models, corners, targets, output):
+    """Input pairs and summing sources; output maps "nmos" and "pmos" to the output's (W, L)."""
     names = ("Wpn", "Lpn", "Wpp", "Lpp", "Wsn", "Lsn", "Wsp", "Lsp")
     nmos_l, pmos_l = DEVICES["sg13_hv_nmos"].l_min_um, DEVICES["sg13_hv_pmos"].l_min_um
     lower = [WIDTH_RANGE_UM[0], PAIR_LENGTH_UM[0], WIDTH_RANGE_UM[0], PAIR_LENGTH_UM[0],
@@ -401,59 +662,79 @@ def size_buffer_input(models, corners, targets):
              WIDTH_RANGE_UM[1], LENGTH_MAX_UM, WIDTH_RANGE_UM[1], LENGTH_MAX_UM]
     pair_current = targets.pair_tail_amp / 2 * 1e6
     gm_target = pair_gm_target_us(targets)
-    source_current = summing_current_ua(targets)
     sigma_target = targets.offset_target_mv / 3.0
-
-    def sizes_of(x):
-        return {"pair_nmos": (x[0], x[1]), "pair_pmos": (x[2], x[3]),
-                "sink_nmos": (x[4], x[5]), "source_pmos": (x[6], x[7])}
 
     constraints = []
     for corner in corners:
-        pair = {"nmos": models[("sg13_hv_nmos", corner.name)],
-                "pmos": models[("sg13_hv_pmos", corner.name)]}
+        pair = _buffer_models(models, corner)
+        current = pair_current * targets.bias_scale(corner.name)
+
+        # gm window at the corner's own current, which sets its GBW
         constraints.append(Constraint(
             "gm NMOS pair", corner.name, ("Wpn", "Lpn"),
-            lambda x, m=pair["nmos"]: m.gm(x[0], x[1], pair_current) / gm_target - 1.0))
+            lambda x, m=pair["nmos"], i=current: m.gm(x[0], x[1], i) / gm_target - 1.0))
         constraints.append(Constraint(
             "gm PMOS pair", corner.name, ("Wpp", "Lpp"),
-            lambda x, m=pair["pmos"]: m.gm(x[2], x[3], pair_current) / gm_target - 1.0))
+            lambda x, m=pair["pmos"], i=current: m.gm(x[2], x[3], i) / gm_target - 1.0))
         constraints.append(Constraint(
             "gm NMOS pair within spread", corner.name, ("Wpn", "Lpn"),
-            lambda x, m=pair["nmos"]: PAIR_GM_SPREAD - m.gm(x[0], x[1], pair_current) / gm_target))
+            lambda x, m=pair["nmos"], i=current:
+                PAIR_GM_SPREAD - m.gm(x[0], x[1], i) / gm_target))
         constraints.append(Constraint(
             "gm PMOS pair within spread", corner.name, ("Wpp", "Lpp"),
-            lambda x, m=pair["pmos"]: PAIR_GM_SPREAD - m.gm(x[2], x[3], pair_current) / gm_target))
-        constraints.append(Constraint(
-            "Veff NMOS sink", corner.name, ("Wsn", "Lsn"),
-            lambda x, m=pair["nmos"]: 1.0 - m.veff(x[4], x[5], source_current) / SUMMING_VEFF_MAX_V))
-        constraints.append(Constraint(
-            "Veff PMOS source", corner.name, ("Wsp", "Lsp"),
-            lambda x, m=pair["pmos"]: 1.0 - m.veff(x[6], x[7], source_current) / SUMMING_VEFF_MAX_V))
+            lambda x, m=pair["pmos"], i=current:
+                PAIR_GM_SPREAD - m.gm(x[2], x[3], i) / gm_target))
+
+        # offset at each input, and the THD that the step between the pairs gives over the seeds
         for vin in targets.inputs_volt:
             constraints.append(Constraint(
                 "offset 3 sigma", corner.name, names,
-                lambda x, p=pair, v=vin, vdd=corner.vdd:
-                    1.0 - offset_sigma_mv(p, sizes_of(x), targets, v, vdd) / sigma_target,
+                lambda x, p=pair, c=corner, v=vin:
+                    1.0 - offset_sigma_mv(p, _input_sizes(x), targets, c, v) / sigma_target,
+                vin))
+        constraints.append(Constraint(
+            "THD of the N-to-P step over the seeds", corner.name, names,
+            lambda x, p=pair, c=corner: thd_margin(p, _input_sizes(x), targets, c) / 10.0))
+
+        # saturation voltages against headroom, at both ends of the input range
+        for key in headroom_margins(pair, _input_sizes(upper), output, targets, corner):
+            label, vin = key
+            constraints.append(Constraint(
+                f"headroom of the {label}", corner.name, HEADROOM_SIZES[label],
+                lambda x, p=pair, c=corner, k=key:
+                    headroom_margins(p, _input_sizes(x), output, targets, c)[k],
                 vin))
 
     def area(x):
         return 2 * (x[0] * x[1] + x[2] * x[3] + x[4] * x[5] + x[6] * x[7])
 
-    start = [50.0, 1.5, 50.0, 1.5, 20.0, 2.0, 40.0, 2.0]
+    start = [120.0, 4.0, 150.0, 2.0, 12.0, 1.4, 45.0, 1.4]
     x = _solve(start, lower, upper, lambda x: math.log(area(x)), constraints)
     sizing = Sizing("buffer", names, x, lower, upper, constraints)
+    sizes = _input_sizes(x)
+    sizing.values["thd_dbc"] = {}
     sizing.values["offset_sigma_mv"] = {}
+    sizing.values["step_sigma_mv"] = {}
+    sizing.values["headroom_v"] = {}
     for corner in corners:
-        pair = {"nmos": models[("sg13_hv_nmos", corner.name)],
-                "pmos": models[("sg13_hv_pmos", corner.name)]}
+        pair = _buffer_models(models, corner)
         for vin in targets.inputs_volt:
             sizing.values["offset_sigma_mv"][(corner.name, vin)] = \
-                offset_sigma_mv(pair, sizes_of(x), targets, vin, corner.vdd)
-    sizing.values["pair_gm_us"] = {
-        corner.name: (models[("sg13_hv_nmos", corner.name)].gm(x[0], x[1], pair_current),
-                      models[("sg13_hv_pmos", corner.name)].gm(x[2], x[3], pair_current))
-        for corner in corners}
+                offset_sigma_mv(pair, sizes, targets, corner, vin)
+        sigma = step_sigma_mv(pair, sizes, targets, corner)
+        sizing.values["step_sigma_mv"][corner.name] = sigma
+        harmonics = handover_harmonics(targets.handover_v[corner.name], corner.vdd / 2,
+                                       targets.signal_peak_v)
+        sizing.values["thd_dbc"][corner.name] = (harmonics, *thd_statistic(
+            harmonics, sigma, targets.matched_thd_dbc[corner.name], targets.mismatch_samples))
+        for (label, vin), margin in headroom_margins(pair, sizes, output, targets, corner).items():
+            sizing.values["headroom_v"][(corner.name, label, vin)] = margin
+    sizing.values["pair_gm_us"] = {}
+    for corner in corners:
+        current = pair_current * targets.bias_scale(corner.name)
+        sizing.values["pair_gm_us"][corner.name] = (
+            models[("sg13_hv_nmos", corner.name)].gm(x[0], x[1], current),
+            models[("sg13_hv_pmos", corner.name)].gm(x[2], x[3], current))
     return sizing
 
 
@@ -486,9 +767,15 @@ def size_buffer_output(models, corners, targets):
     return sizing
 
 
+def output_sizes(sizing):
+    sizes = sizing.sizes
+    return {"nmos": (sizes["Won"], sizes["Lon"]), "pmos": (sizes["Wop"], sizes["Lop"])}
+
+
 def size_all(models, corners=None, targets=None):
     corners = corners or load_corners()
-    targets = targets or load_buffer_targets()
+    targets = targets or load_buffer_targets(corners=corners)
+    output = size_buffer_output(models, corners, targets)
     return {"tgate": size_tgate(models, corners),
-            "buffer_input": size_buffer_input(models, corners, targets),
-            "buffer_output": size_buffer_output(models, corners, targets)}
+            "buffer_input": size_buffer_input(models, corners, targets, output_sizes(output)),
+            "buffer_output": output}

@@ -1,0 +1,120 @@
+"""Sized devices as drawn in the netlists."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .corners import ROOT
+from .sweep import fingers
+
+FINGER_GRID_UM = 0.05
+LENGTH_GRID_UM = 0.05
+
+# program sizes and the instances that carry them
+SIZED_DEVICES = (
+    ("tgate", "switch NMOS", "tgate", "Wn", "Ln", ("XMN",)),
+    ("tgate", "switch PMOS", "tgate", "Wp", "Lp", ("XMP",)),
+    ("buffer_input", "input pair NMOS", "buffer", "Wpn", "Lpn", ("XMN1", "XMN2")),
+    ("buffer_input", "input pair PMOS", "buffer", "Wpp", "Lpp", ("XMP1", "XMP2")),
+    ("buffer_input", "summing sink NMOS", "buffer", "Wsn", "Lsn", ("XMB1", "XMB2")),
+    ("buffer_input", "summing source PMOS", "buffer", "Wsp", "Lsp", ("XMT1", "XMT2")),
+    ("buffer_output", "output NMOS", "buffer", "Won", "Lon", ("XMNO",)),
+    ("buffer_output", "output PMOS", "buffer", "Wop", "Lop", ("XMPO",)),
+)
+
+_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+_VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([unm]?)$")
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be read for its device sizes."""
+
+
+@dataclass(frozen=True)
+class Drawn:
+    name: str
+    w_um: float
+    l_um: float
+    ng: int
+
+
+def netlist_path(block, folder=None):
+    return Path(folder or ROOT / "circuit") / f"{block}.sp"
+
+
+def _micron(path, number, key, text):
+    match = _VALUE.match(text)
+    if not match:
+        raise NetlistError(f"{path}:{number}: {key}={text} is not a length")
+    return float(match.group(1)) * _SCALE[match.group(2)]
+
+
+def read_devices(path):
+    """Every MOS instance of a netlist by name, with W and L in um and its finger count."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: netlist not found") from None
+    devices = {}
+    for number, line in enumerate(lines, start=1):
+        body = line.split("$")[0].split()
+        if not body or not body[0].upper().startswith("XM"):
+            continue
+        params = {}
+        for token in body[1:]:
+            if "=" in token:
+                key, _, value = token.partition("=")
+                params[key.lower()] = value
+        if "w" not in params or "l" not in params:
+            raise NetlistError(f"{path}:{number}: {body[0]} has no w= or l=")
+        try:
+            ng = int(params.get("ng", "1"))
+        except ValueError:
+            raise NetlistError(f"{path}:{number}: ng={params['ng']} is not a count") from None
+        name = body[0].upper()
+        if name in devices:
+            raise NetlistError(f"{path}:{number}: {name} appears twice")
+        devices[name] = Drawn(name, _micron(path, number, "w", params["w"]),
+                              _micron(path, number, "l", params["l"]), ng)
+    return devices
+
+
+def on_grid(w_um, l_um):
+    """Width, length and fingers as drawn: each finger and the length on a 0.05 um grid."""
+    ng = fingers(w_um)
+    finger = round(w_um / ng / FINGER_GRID_UM) * FINGER_GRID_UM
+    length = round(l_um / LENGTH_GRID_UM) * LENGTH_GRID_UM
+    return round(finger * ng, 6), round(length, 6), ng
+
+
+def tolerance(ng):
+    """Largest difference that rounding to the grid leaves in W and in L (um)."""
+    return ng * FINGER_GRID_UM / 2, LENGTH_GRID_UM / 2
+
+
+def compare(program, folder=None):
+    """Program sizes against the netlists' instances.
+
+    program maps (key, W name) to the program's W and (key, L name) to its L. Returns one
+    row per sized device and a list of the differences beyond the rounding.
+    """
+    netlists = {}
+    rows, errors = [], []
+    for key, label, block, width, length, instances in SIZED_DEVICES:
+        if block not in netlists:
+            netlists[block] = read_devices(netlist_path(block, folder))
+        w_prog, l_prog = program[(key, width)], program[(key, length)]
+        for instance in instances:
+            drawn = netlists[block].get(instance)
+            if drawn is None:
+                errors.append(f"{block}: {instance} ({label}) is not in the netlist")
+                continue
+            w_tol, l_tol = tolerance(drawn.ng)
+            # the program's sizes are read back from the report at three decimals
+            slack = 1e-3
+            if abs(drawn.w_um - w_prog) > w_tol + slack or abs(drawn.l_um - l_prog) > l_tol + slack:
+                errors.append(f"{block}: {instance} ({label}) is W {drawn.w_um:g} L {drawn.l_um:g} "
+                              f"um, the program gives W {w_prog:.3f} L {l_prog:.3f} um")
+            rows.append((block, label, instance, w_prog, l_prog, drawn))
+    return rows, errors

@@ -16,6 +16,16 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **ngspice vectors were misread.** A vector named c read back as the speed of light, branch currents were dropped from the saved list, and vectors of an earlier analysis were gone after the next one. The vector was renamed, the currents are saved explicitly, and each figure is echoed right after its own analysis.
 
+## Buffer sizes from the geometric program
+
+**The summing sink and source had no headroom in the schematic.** With the fold nodes free to sit anywhere in their windows, the program used all the room, and XMB and XMT sat 20 to 40 mV inside triode at the top of the input range at ff_hot. The cascode bias diodes are now replicas of the cascodes (XMCASN 4/0.5 um, XMCASP 8/0.5 um) on 64 and 60 kOhm, and the program takes the fold nodes from them, with the rppd's 6 nm width gain, the drain shift of each gate voltage and the Vdsat fit raised by its largest error. Every stacked device now reaches its saturation voltage in the schematic at both ends of the range.
+
+**The PMOS cascode bias ran 5% low.** XMNCASP, one 2 um finger, copied the single 4 um finger of XMNREF, and the narrow-width effect lowered its current. XMNREF is now two 2 um fingers.
+
+**gm flatness rose to 29% at ff_hot.** The program's NMOS pair has nearly twice the old W/L, so the top of the range had 20% more GBW than the bottom. XMNTAIL was narrowed from 4.6 to 3.1 um for equal gm at both ends, which gives 8.5, 9.3 and 13.3% at tt, ss_cold and ff_hot.
+
+**thd_mismatch missed at ss_cold, -61.6 dBc against -62.** The program held the THD of a three-sigma N-to-P step to -62 dBc, but the row takes the mean plus three sigma of the seeds' THD in dB, which spreads by about 5 dB and lies 3 to 5 dB above the THD of a three-sigma step. The PMOS pair could not grow either, because the gm window at the nominal current pinned its W and L. The program now takes the gm window at each corner's own bias current, predicts the row's figure from the step's distribution, the hand-over's spread and the THD without mismatch, and holds it with one standard error of a 30-seed estimate to -62 dBc. The sweeps reach W 200 um for the larger PMOS pair. The row now reads -63.3 dBc at ss_cold.
+
 ## Bias, level shifter and power control
 
 **The bias ran at 0.24 uA a branch.** In the kit, w is the total width over all fingers, so the four-unit device written as w=4u ng=4 equalled the unit device and the multiplier had a ratio of one. It is now w=16u ng=4, and the output mirrors were sized the same way.
