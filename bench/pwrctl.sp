@@ -30,6 +30,10 @@ Creset por_n 0 100f
 Cpd_hv pd_hv 0 200f
 Cready ready 0 20f
 
+* Tighten the truncation error, because at ff, 105 C with VDDA 3.0 V the kit's
+* MOS models otherwise stop with 'timestep too small' at a clock edge.
+.option trtol=1
+
 .control
 set num_threads=1
 tran 10p 3u 0 0.2n
