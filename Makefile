@@ -4,8 +4,9 @@ PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic sizing sweeps pytest signoff pending test demo clean
+.PHONY: all logic cosim sizing sweeps pytest signoff pending test demo powerup clean
 
 all: logic sizing
 
@@ -21,6 +22,18 @@ build/logic/motmux_seq.json: rtl/motmux_seq.sv scripts/synth_seq.ys build/logic/
 
 circuit/motmux_seq.sp: build/logic/motmux_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(CELLS_SPICE) $@
+
+# compile the synthesised sequencer for the benches' d_cosim
+cosim: build/cosim/motmux_seq.vvp
+
+# Yosys writes the Verilog netlist beside the JSON. The netlist has no timescale, so the cell
+# models' own is put in front of it. Icarus prints a line for each conditional edge path of the
+# models that it skips, so its messages go to a log that is shown only on failure.
+build/cosim/motmux_seq.vvp: build/logic/motmux_seq.json $(CELLS_VERILOG)/sg13g2_stdcell.v $(CELLS_VERILOG)/sg13g2_udp.v
+	mkdir -p build/cosim
+	{ echo '`timescale 1ns/10ps'; cat build/logic/motmux_seq.v; } > build/cosim/motmux_seq.v
+	iverilog -g2005 -s motmux_seq -o $@ build/cosim/motmux_seq.v $(CELLS_VERILOG)/sg13g2_stdcell.v \
+		$(CELLS_VERILOG)/sg13g2_udp.v 2> build/cosim/iverilog.log || { cat build/cosim/iverilog.log; exit 1; }
 
 # fit the device models and size from the committed sweeps
 sizing:
@@ -40,11 +53,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: logic pytest signoff pending
+test: logic cosim pytest signoff pending
 
 # run the whole channel at typical and show each channel
 demo: logic
 	signoff sim signoff/motmux.toml function --corner tt
+
+# power the whole circuit up in both supply orders, outside CI
+powerup: logic
+	signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
-motmux power-down current with the clock running
-.include harness.sp
-.option trtol=1
+motmux power-down current with the clock running, sequencer as its synthesised netlist under d_cosim
+.include cosim_rig.sp
 
 * ramp the supplies with pd high, so the run starts from an all-zero operating point
 Vvdda VDDA 0 pwl(0 0 100n {vdd})
@@ -26,14 +25,15 @@ Vsel1 sel1_src 0 0
 Vsel2 sel2_src 0 0
 
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
-+ out ready VDDA VDD VDRV 0 rig
++ out ready VDDA VDD VDRV 0 cosim_rig
 
 .control
 set num_threads=1
 save v(out) v(ready) v(xrig.in0) i(Vvdda) i(Vvdd)
-* The kit's MOS models stop with 'timestep too small' at clock edges unless the
-* step is held to 0.5 ns and the truncation error is tightened (.option trtol=1).
-tran 1n 4.52u 0 0.5n
+* ngspice holds trtol at 1 for the XSPICE devices. The step is left uncapped, since against
+* a 0.5 ns cap no figure moved by more than 0.01 nA or 0.01 mV at ss_cold.
+set nostepsizelimit
+tran 1n 4.52u
 
 * disturbance of the selected input as the channel opens and the mux parks
 meas tran ready_on find v(ready) at=1590n
@@ -49,7 +49,7 @@ meas tran ready_off max v(ready) from=1700n to=4510n
 let ipd_vdda = -1e9 * vdda_avg
 let ipd_vdd = -1e9 * vdd_avg
 let ipd = ipd_vdda + ipd_vdd
-let ready_low = ready_off lt 0.3
+let ready_low = (ready_on gt 0.5) * (ready_off lt 0.3)
 echo "ready_was_high = $&ready_on"
 echo "ready_low_in_pd = $&ready_low"
 echo "ipd_vdda_na = $&ipd_vdda"

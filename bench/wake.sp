@@ -1,6 +1,5 @@
-motmux wake-up from power-down with the clock running
-.include harness.sp
-.option trtol=1
+motmux wake-up from power-down with the clock running, sequencer as its synthesised netlist under d_cosim
+.include cosim_rig.sp
 
 * ramp the supplies with pd high, so the run starts from an all-zero operating point
 Vvdda VDDA 0 pwl(0 0 100n {vdd})
@@ -17,42 +16,51 @@ Vsrc5 src5 0 {vdd/2}
 Vsrc6 src6 0 {vdd/2}
 Vsrc7 src7 0 {vdd/2}
 
-* wake at 150 ns, a 30 ns pd pulse between clock edges at 2400 ns,
-* power-down from 4500 ns with channel 1 selected, wake again at 4900 ns
+* wake at 150 ns, a 30 ns pd pulse between the clock edges at 2260 ns and 2322.5 ns,
+* power-down from 4420 ns with channel 1 selected in it, wake again at 4620 ns
+* Each wake window runs 2100 ns or more, the wake-up limit and the 100 ns that the settling
+* measure needs, so a slow wake fails its window rather than being cut off. Power-down lasts
+* 200 ns, since VDD_SW empties and the bias and buffer clamps settle within about 150 ns, and
+* more time in it only adds steps.
 Vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 30.25n 62.5n)
 Vrst rst_src 0 pwl(0 0 120n 0 121n {vdd_logic})
-Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0 2400n 0 2401n {vdd_logic} 2430n {vdd_logic} 2431n 0
-+ 4500n 0 4501n {vdd_logic} 4900n {vdd_logic} 4901n 0)
-Vsel0 sel0_src 0 pwl(0 0 4619n 0 4620n {vdd_logic})
+Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0 2275n 0 2276n {vdd_logic} 2305n {vdd_logic} 2306n 0
++ 4420n 0 4421n {vdd_logic} 4620n {vdd_logic} 4621n 0)
+Vsel0 sel0_src 0 pwl(0 0 4519n 0 4520n {vdd_logic})
 Vsel1 sel1_src 0 0
 Vsel2 sel2_src 0 0
 
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
-+ out ready VDDA VDD VDRV 0 rig
++ out ready VDDA VDD VDRV 0 cosim_rig
 
 .control
 set num_threads=1
 save v(out) v(ready) v(xrig.pd)
-* The kit's MOS models stop with 'timestep too small' at clock edges unless the
-* step is held to 0.5 ns and the truncation error is tightened (.option trtol=1).
-tran 1n 7u 0 0.5n
+* ngspice holds trtol at 1 for the XSPICE devices, and tran's 1 ns step caps the time step.
+* The cap stays because the settling measure reads the simulated points, and without it the
+* settling figures moved by up to 2.5 ns at ss_cold.
+tran 1n 6.73u
 
 * mark each pd release
 meas tran start_a when v(xrig.pd)=0.5 fall=1
 meas tran pulse_s when v(xrig.pd)=0.5 rise=1 td=2000n
 meas tran start_b when v(xrig.pd)=0.5 fall=1 td=2000n
 meas tran sleep_s when v(xrig.pd)=0.5 rise=1 td=4000n
-meas tran start_c when v(xrig.pd)=0.5 fall=1 td=4600n
+meas tran start_c when v(xrig.pd)=0.5 fall=1 td=4500n
 echo "start_a = $&start_a" > wake.marks
 echo "pulse_s = $&pulse_s" >> wake.marks
 echo "start_b = $&start_b" >> wake.marks
 echo "sleep_s = $&sleep_s" >> wake.marks
 echo "start_c = $&start_c" >> wake.marks
 
-* the short pulse must restart the sequencer, so ready drops
-meas tran ready_before find v(ready) at=2390n
-meas tran ready_after min v(ready) from=2430n to=2800n
-let pulse_restart = (ready_before gt 0.5) * (ready_after lt 0.3)
+* the short pulse must restart the sequencer
+* ready is read only once pd is low again at 2306 ns, since the isolation gate holds it low
+* while pd is high. A restarted sequencer keeps it low through the reset release, the
+* synchroniser and the wake count, so it cannot raise ready again before about 3000 ns.
+meas tran ready_before find v(ready) at=2250n
+meas tran ready_restart max v(ready) from=2330n to=2850n
+meas tran ready_again find v(ready) at=4400n
+let pulse_restart = (ready_before gt 0.5) * (ready_restart lt 0.3) * (ready_again gt 0.5)
 echo "pulse_restart = $&pulse_restart"
 
 set wr_singlescale

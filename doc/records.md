@@ -37,3 +37,65 @@ At ss_cold the pd row reads 54.7 nA, above its tt (17.5 nA) and ff_hot (30.7 nA)
 | 5.9 to 6.9 | 9.0 |
 
 The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot.
+
+## Wake and power-down benches with the sequencer under d_cosim
+
+The wake and pd benches run every analog block as transistors and the sequencer as its synthesised gate-level netlist in Icarus, under ngspice's d_cosim. `make cosim` compiles the Yosys netlist with the kit's standard-cell Verilog models into `build/cosim/motmux_seq.vvp`. In the testbench rig, adc bridges read the sequencer's inputs from the real nets at half the logic supply, and dac bridges drive its outputs into kit buffers (sg13g2_buf_1) on VDD_SW. The level shifters therefore see the edges of a kit cell, and the outputs die with VDD_SW in power-down as they do with the kit-cell sequencer.
+
+Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 2 --out build/work/seq/final_BENCH_CORNER`, timed with `/usr/bin/time`. The kit-cell figures and run times are those of the last clean-clone CI run.
+
+| Figure | tt | ss_cold | ff_hot | Kit-cell sequencer |
+|---|---|---|---|---|
+| wake_ns, worst window (ns) | 1228.6 | 1452.9 | 1087.3 | 1453 (ss_cold) |
+| wake_high_ns, first release onto channel 0 (ns) | 1226.5 | 1452.9 | 1087.3 | |
+| pulse_wake_ns, after the 30 ns pd pulse (ns) | 1228.6 | 1277.8 | 1048.7 | |
+| wake_low_ns, from power-down onto channel 1 (ns) | 898.7 | 926.0 | 825.8 | |
+| pulse_restart | 1 | 1 | 1 | 1 at every corner |
+| ipd_na, power-down current (nA) | 17.55 | 54.77 | 30.66 | 17.5, 54.7, 30.7 |
+| ready_low_in_pd | 1 | 1 | 1 | 1 at every corner |
+| entry_disturb_mv (mV) | 117.0 | 89.7 | 142.5 | 90 to 143 |
+| CPU time of the wake run (s) | 187 | 209 | 184 | about 20 min at tt, 45 min at ss_cold |
+| CPU time of the pd run (s) | 103 | 112 | 101 | about 11 min at tt |
+
+Every window of the wake bench now lasts at least 2100 ns, the 2000 ns limit and the 100 ns that the settling measure needs, and each is judged against its own target (2.7 V, 2.7 V and 0.3 V). The pd pulse sits between the clock edges at 2260 ns and 2322.5 ns, and the power-down before the last window lasts 200 ns instead of 400 ns. ready_low_in_pd now also needs ready high before power-down, so a dead ready fails it. In a tt run of the same bench with the inner nets saved, VDD_SW was below 10 mV 40 ns into power-down and the buffer's gate clamp within 2 mV of VDDA after 180 ns.
+
+## Solver settings of the wake and pd benches
+
+ngspice holds trtol at 1 whenever a deck has XSPICE devices (the log reads "Reducing trtol to 1 for xspice 'A' devices"), so `.option trtol=1` no longer changes anything in these two decks. Only the step cap was varied, at ss_cold, with the commands of the section above. Without an explicit cap ngspice takes tran's 1 ns step as the cap, and `set nostepsizelimit` removes it.
+
+| Step cap | wake CPU (s) | wake_high_ns | pulse_wake_ns | wake_low_ns | pd CPU (s) | ipd_na | entry_disturb_mv |
+|---|---|---|---|---|---|---|---|
+| 0.5 ns, as before | 263.5 | 1452.9 | 1277.6 | 926.75 | 163.3 | 54.771 | 89.672 |
+| 1 ns, tran's step | 226.7 | 1452.9 | 1277.8 | 926.03 | 136.9 | 54.772 | 89.672 |
+| none | 204.4 | 1453.2 | 1275.1 | 924.62 | 122.4 | 54.772 | 89.672 |
+
+Every run was clean. The wake bench keeps the 1 ns cap, because the settling measure reads the simulated points and without a cap its figures moved by up to 2.5 ns. The pd bench runs without a cap. The wake and pd benches then take 0.86 and 0.75 of the time that they take with the 0.5 ns cap.
+
+## The pd pulse row against a sequencer that ignores pd
+
+The pd_pulse row reads ready only after pd has fallen at 2306 ns. It needs ready above 0.5 V at 2250 ns, below 0.3 V over the whole span from 2330 ns to 2850 ns, and above 0.5 V again at 4400 ns. A restarted sequencer cannot raise ready again before about 3000 ns, since the two-stage synchroniser, the wake count of 8 and the ready register take twelve clock edges after the reset release.
+
+Two copies of the project, made outside the checkout, were run through the wake bench at tt. In the first, the sequencer's reset ignores pd (reset_n = rst_n & por_n).
+
+```
+rsync -a --exclude build --exclude .git --exclude .venv ./ /tmp/seq/mutant_reset/
+cd /tmp/seq/mutant_reset
+sed -i 's/    assign reset_n = rst_n \& por_n \& ~pd;/    assign reset_n = rst_n \& por_n;/' rtl/motmux_seq.sv
+make logic cosim
+signoff sim signoff/motmux.toml wake --corner tt -j 2 --out build/work/seq/wake_tt
+```
+
+The row still passes (pulse_restart = 1, ready at most 0.46 uV from 2330 ns to 2850 ns). pwrctl pulls por_n low through XM20 as soon as pd_hv rises, so the sequencer restarts through its power-on reset. In the tt run with the inner nets saved, por_n crossed half VDD 2 ns after pd had.
+
+The second copy also ties the sequencer's por_n pin to rst_n in the rig, so that por_n stays high through the pulse.
+
+```
+rsync -a --exclude build --exclude .git --exclude .venv ./ /tmp/seq/mutant_por/
+cd /tmp/seq/mutant_por
+sed -i 's/    assign reset_n = rst_n \& por_n \& ~pd;/    assign reset_n = rst_n \& por_n;/' rtl/motmux_seq.sv
+sed -i 's/^Xseq clk rst_n por_n pd sel0/Xseq clk rst_n rst_n pd sel0/' bench/cosim_rig.sp
+make logic cosim
+signoff sim signoff/motmux.toml wake --corner tt -j 2 --out build/work/seq/wake_tt
+```
+
+The row is missed (pulse_restart = 0, ready reaches 1.2 V between 2330 ns and 2850 ns), and signoff exits with status 1. pulse_wake_ns falls to 179 ns and wake_low_ns to 501 ns, because the sequencer keeps its state through the pulse and the power-down. Note that the co-simulated netlist keeps its state while VDD_SW is down, where kit cells would lose theirs. The second copy therefore shows that the row catches a sequencer that is not restarted, not what kit cells without either reset would do.
