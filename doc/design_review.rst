@@ -116,3 +116,128 @@ run that covers each case, or says why there is none yet.
      - ready passes through an isolation gate on always-on VDD in pwrctl,
        forced low by pd, with its input clamped low in power-down.
      - ready_isolation row of the project (pd bench).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read device by device and bench by bench, with its
+clean-clone CI run. The cases below are that reading's, and the last column
+names what now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The wake bench read the lowest ready from 2430 ns, while pd was still
+       high and the isolation gate held ready low, so a sequencer that ignored
+       the pulse still passed the pd_pulse row.
+     - High
+     - ready is read only after pd has fallen. It must stay low through the
+       reset release, the synchroniser and the wake count, and be high again
+       afterwards.
+     - pd_pulse row (wake bench, sequencer under d_cosim) and pd_pulse_cells
+       row (active bench, kit-cell sequencer). Recorded runs, section Pulse
+       restart with pd left out of the reset.
+   * - D2
+     - The settling measurement took the last sample as the final value, so
+       an output that never moved read as settled in 0 ns, and a dead output
+       read as excellent crosstalk.
+     - High
+     - Every settling window names its target and fails more than 9 mV from
+       it or when it has not settled 100 ns before its end. Each wake window
+       is judged alone. The crosstalk measurement requires ready high and the
+       output within 9 mV of the selected input.
+     - settling, wakeup and crosstalk rows. Tests of the measurement module
+       (an output that never moves, one that settles to the wrong level, a
+       dead crosstalk output, ready low).
+   * - D3
+     - The phase margin was taken at three of the thirteen input levels, so
+       the hand-over where both pairs conduct was left out.
+     - Medium
+     - The figure is the lowest margin over every level, and a level with no
+       unity-gain crossing fails.
+     - stability row.
+   * - D4
+     - The offset mismatch run covered tt alone and one mid-supply level,
+       while the sizing program's worst three sigma lies at ff_hot.
+     - Medium
+     - The offset row runs at tt, ss_cold and ff_hot at 0.3, 1.5, 1.65, 1.8
+       and 2.7 V.
+     - offset row. Recorded runs, section Offset with 300 samples.
+   * - D5
+     - The bias's start-up kick was charged only while en was low, so a bias
+       that stopped during a supply dip while enabled could stay off until the
+       next power-down.
+     - High
+     - The start-up bench dips VDDA to 2.4 V and back while enabled and
+       requires recovery within 500 ns.
+     - startup bench (recovery time printed and held to 500 ns).
+   * - D6
+     - The buffer's input pairs and summing sources were 4.6 to 6 times the
+       geometric program's areas, set by hand for the N-to-P offset step and
+       the cascode headroom at ff_hot, which the program did not know.
+     - Medium
+     - Both constraints are in the program, the netlist carries its sizes,
+       and the sizing report lists the program's and the netlist's sizes.
+     - Sizing tests compare the report with circuit/buffer.sp.
+   * - D7
+     - CI took 280 CPU-minutes, about 140 minutes on two cores against CI's
+       limit of 120.
+     - High
+     - The benches in which the sequencer does not act drive the shifters
+       from kit cells, the wake and pd benches run the synthesised sequencer
+       under d_cosim, idle time is cut, and the clocked decks use the KLU
+       solver.
+     - CI's own cost, printed at the end of every run and recorded in the
+       README. Each bench's time is in Recorded runs, section Bench times.
+   * - D8
+     - About 1 mA injected below ground on an unselected pad turns its open
+       switch NMOS on and pulls the mux node by 25 to 75 mV.
+     - Medium
+     - A T-switch with its midpoint clamped to VSS while open, with an
+       injection bench. Not made yet, because no row of the specification
+       covers injection.
+     - None yet. Listed in the pending list as injection_tswitch.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The function bench alone took 30 minutes at ss_cold.
+     - High
+     - Each channel dwells 250 ns, and the deck runs on the KLU solver.
+     - CI's cost and Recorded runs, section Bench times.
+   * - E2
+     - A running clock keeps the wake and pd benches' step count whatever
+       form the sequencer takes.
+     - Medium
+     - Their sequencer runs under d_cosim, which leaves the analog devices
+       alone to be solved, and the idle time between windows is cut.
+     - Recorded runs, section Bench times.
+   * - E3
+     - The logic rows waited behind the layout and the model.
+     - Low
+     - The logic's bench, reset test and flow depend only on the corners
+       being closed.
+     - Not built yet. Listed as pending.
+   * - E4
+     - A fault that patches a drawn block's schematic stops being caught once
+       signoff simulates the extracted netlist.
+     - Medium
+     - A fault in a drawn block patches its layout script too.
+     - Not built yet, since no block is drawn.
