@@ -6,7 +6,7 @@ CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic cosim sizing sweeps pytest signoff pending test demo powerup clean
+.PHONY: all logic cosim sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
 
 all: logic sizing
 
@@ -62,6 +62,17 @@ demo: logic
 # power the whole circuit up in both supply orders, outside CI
 powerup: logic
 	signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2
+
+# run each block's shortest benches at the supply and passive crossings, outside CI
+crossings:
+	signoff sim bench/crossings.toml ron lshift pwrctl startup stability offset bufthd \
+		--corner ss_cold_vdda_high,ff_hot_vdda_low,ss_cold_passives_bcs,ff_hot_passives_wcs \
+		--out build/crossings
+
+# run the offset row with 300 samples at its worst corner, outside CI
+OFFSET_CORNER ?= ff_hot
+offset300:
+	signoff sim signoff/motmux.toml offset --corner $(OFFSET_CORNER) --samples 300 --out build/offset300
 
 clean:
 	rm -rf build

@@ -19,25 +19,37 @@ Every figure below comes from the schematic, with each block's estimated wire lo
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -82.6 dBc | ss_cold |
-| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -66.6 dBc | ss_cold |
-| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 545 ns | ss_cold |
+| THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -83.8 dBc | ff_hot |
+| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | ss_cold |
+| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | ss_cold |
 | Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | ss_cold |
-| Wake-up from pd release to 1 mV | 2000 ns | 1453 ns | ss_cold |
-| Power-down current, clock running | 200 nA | 54.7 nA | ss_cold |
-| Active current | 500 uA | 222 uA | tt only |
-| Offset, mean plus three sigma of 30 seeds at 0.3 V, 1.65 V and 2.7 V | 9 mV | 4.46 mV | tt only, 2.7 V |
+| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | ss_cold |
+| Power-down current, clock running | 200 nA | 33.7 nA | ff_hot |
+| Active current | 500 uA | 221 uA | tt only |
+| Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | ff_hot, 2.7 V |
 | Channels within 9 mV of their input, whole circuit with its logic | 8 | 8 | every corner |
-| Phase margin in unity gain with 5 pF, at three input levels | 60 deg | 67.8 deg | ff_hot |
-| Bias start-up after power-down release | 500 ns | 85 ns | ss_cold |
-| A 30 ns pd pulse restarts the sequencer | restart | restart | every corner |
+| Phase margin in unity gain with 5 pF, worst of 49 to 61 input levels | 60 deg | 70.6 deg | ff_hot |
+| Bias start-up after power-down release | 500 ns | 87 ns | ss_cold |
+| Bias recovery after a VDDA dip to 2.4 V while enabled | 500 ns | 22 ns | tt |
+| A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | every corner |
+| A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | tt only |
 | ready low through power-down | low | low | every corner |
 
-The power-down current at ss_cold is still falling when the row reads it. Recorded runs (section Power-down current at ss_cold) shows it falling to 9 nA about 6 us into power-down.
+Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
 The Verilog-A model and its agreement row, the sequencer's logic bench, reset test and OpenROAD flow, and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
-The whole CI run took 49 minutes on 8 cores, which misses the 30 minutes that the specification aims at. The clocked top-level benches at ss_cold set that time, and the wake-up bench alone takes about 40 minutes there. The THD and crosstalk benches stop the clock once ready is high to keep their runs short.
+### How the benches run the sequencer
+
+| Bench | Sequencer |
+|---|---|
+| function, active | synthesised netlist as kit-cell transistors |
+| wake, pd | synthesised netlist in Icarus under ngspice's d_cosim, its outputs through kit buffers on VDD_SW |
+| thd, xtalk, settle | not acting during the measurement, so kit buffers on VDD_SW drive the shifters in the sequencer's order |
+
+### CI's cost
+
+The clean-clone CI run of 2026-12-25 took 68.4 CPU-minutes and 14.1 minutes on 8 cores, as `.ci/run` prints at its end. Two simulations outside CI ran on the same machine during it. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts, the model and the logic flow are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Ports
 
@@ -55,12 +67,14 @@ The whole CI run took 49 minutes on 8 cores, which misses the 30 minutes that th
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, Yosys, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 ```
 make demo    # the whole channel at typical, each channel's error against its input
 make test    # logic netlist, Python tests, signoff on every configuration, the pending list
 ```
+
+Three longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, and `make powerup` ramps the supplies in both orders.
 
 `make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
 

@@ -44,3 +44,9 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **The top-level benches stopped with 'timestep too small'.** With DC supplies the operating point of the whole channel did not converge, and once it did, the kit's MOS models stalled the transient at clock edges that passed through the kit's clock buffer. Every top-level bench now ramps both supplies from zero in 100 ns with pd held high, caps the step at 0.5 ns and sets trtol=1, which the clocked benches state in a comment.
 
+
+**ngspice's default solver moved two figures.** With the default sparse solver, the THD bench at reltol 1e-5 showed a second harmonic near -87 dBc that was not in the circuit, and the settling bench at reltol 1e-4 slewed the 2.4 V step about 70 ns early. Both solvers gave the same THD (-86.5 dBc) and settling (615.5 ns) at ss_cold at reltol 1e-6, and KLU gave those figures at the benches' own tolerances, so every transient top-level deck now sets `.option klu`. KLU also cut the matrix work of the function bench from 148 s to 4 s. It breaks .noise, so no AC-noise deck uses it.
+
+**The clocked benches stalled once the step cap was lifted.** Without trtol=1 and the 0.5 ns cap, the function and active benches stopped with 'timestep too small' at 166 ns at ss_cold, on a clock edge while VDD_SW rose. trtol=1 alone runs them clean, so both keep it and drop the cap. The benches with XSPICE devices get trtol=1 from ngspice itself.
+
+**The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.

@@ -36,7 +36,7 @@ At ss_cold the pd row reads 54.7 nA, above its tt (17.5 nA) and ff_hot (30.7 nA)
 | 4.9 to 5.9 | 17.0 |
 | 5.9 to 6.9 | 9.0 |
 
-The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot.
+The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot. This run was made on the first cut's buffer. With the buffer sized by the geometric program the row reads 12.0 nA at ss_cold, 11.3 nA at tt and 33.7 nA at ff_hot (CI run of 2026-12-25), and the extended run was not repeated.
 
 ## Wake and power-down benches with the sequencer under d_cosim
 
@@ -99,3 +99,70 @@ signoff sim signoff/motmux.toml wake --corner tt -j 2 --out build/work/seq/wake_
 ```
 
 The row is missed (pulse_restart = 0, ready reaches 1.2 V between 2330 ns and 2850 ns), and signoff exits with status 1. pulse_wake_ns falls to 179 ns and wake_low_ns to 501 ns, because the sequencer keeps its state through the pulse and the power-down. Note that the co-simulated netlist keeps its state while VDD_SW is down, where kit cells would lose theirs. The second copy therefore shows that the row catches a sequencer that is not restarted, not what kit cells without either reset would do.
+
+## Block benches at the crossings
+
+Each block's shortest benches were run once at the crossings that the independent supplies and the passives' own corners allow, with `make crossings` (schematic). The corners are defined in bench/crossings.toml, outside signoff/, so CI does not run them. The rows there hold each block to its budget in the architecture. bufthd takes two mismatch seeds, the fewest that signoff accepts for a mismatch row.
+
+| Corner | Process | Temperature | VDDA | VDD | Resistors and capacitors |
+|---|---|---|---|---|---|
+| ss_cold_vdda_high | ss | -40 C | 3.6 V | 1.08 V | wcs |
+| ff_hot_vdda_low | ff | 105 C | 3.0 V | 1.32 V | bcs |
+| ss_cold_passives_bcs | ss | -40 C | 3.0 V | 1.08 V | bcs |
+| ff_hot_passives_wcs | ff | 105 C | 3.6 V | 1.32 V | wcs |
+
+| Figure | Limit | ss_cold_vdda_high | ff_hot_vdda_low | ss_cold_passives_bcs | ff_hot_passives_wcs |
+|---|---|---|---|---|---|
+| Pad and open switch leakage (nA) | 5 | 0.00001 | 0.68 | 0.000004 | 0.94 |
+| Switch on-resistance, worst (Ohm) | 400 | 241 | 379 | 284 | 326 |
+| Shifter turn-on (ns) | 15 to 40 | 30.2 | 26.0 | 23.3 | 32.4 |
+| Shifter turn-off (ns) | 5 | 3.13 | 2.23 | 2.95 | 2.20 |
+| Break-before-make gap (ns) | 5 | 27.0 | 23.8 | 20.3 | 30.2 |
+| Reset release after VDD_SW is up (ns) | 100 | 93.4 | 62.7 | 64.5 | 92.6 |
+| Power control in power-down (nA) | 10 | 0.001 | 1.15 | 0.001 | 1.59 |
+| Bias start-up (ns) | 500 | 82.6 | 52.2 | 72.2 | 89.6 |
+| Bias recovery after the VDDA dip (ns) | 500 | 30 | 0 | 8 | 28 |
+| Phase margin, worst level (deg) | 60 | 74.4 | 70.3 | 67.6 | 76.4 |
+| gm flatness (%) | 15 in the plan | 8.5 | 20.4 | 12.5 | 10.6 |
+| Offset of the matched buffer, worst input (mV) | 9 | 0.04 | 0.16 | 0.05 | 0.16 |
+| Buffer THD, two seeds, worst (dBc) | -62 | -80.1 | -74.6 | -78.9 | -78.3 |
+
+Every row holds at every crossing. At ff_hot_vdda_low the pwrctl bench first stopped with 'timestep too small' at a clock edge of its stand-in flip-flops, and `.option trtol=1` in the deck cleared it (por_release_ns 62.7 ns with it, 62.8 ns with the step cap removed instead).
+
+The gm flatness misses the plan's 15% at ff_hot_vdda_low. Above 2.3 V the pmos tail XMPTAIL has 0.27 V left across it (VDDA 3.0 V, tail_p 2.73 V at 2.7 V input), because XMSWREF's 1.41 V, XMSW's source-gate drop of 0.96 V and 0.36 V across XRSW stack under it. It leaves saturation, the nmos tail receives less current, and the GBW falls from 9.1 MHz at 2.1 V to 7.6 MHz at 2.7 V. No row is missed there (phase margin 70.3 deg, THD -74.6 dBc), so the case is listed in signoff/pending rather than mended.
+
+One mend was tried on a copy: XMSW three times wider (30 um, three fingers), which lowers its source-gate drop. It brought the flatness at ff_hot_vdda_low to 12.2% and kept every corner's phase margin above 70 deg. It also moved the thd_mismatch row at ss_cold from -63.3 to -62.5 dBc, and one of the 450 offset runs stopped with 'timestep too small' at its initial point (ss_cold, 2.7 V, seed 1), so it was not taken. The commands were `signoff sim bench/crossings.toml stability --corner tt,ff_hot_vdda_low,ss_cold_vdda_high,ff_hot_passives_wcs` and `signoff sim signoff/motmux.toml stability bufthd offset startup --corner tt,ss_cold,ff_hot` on the copy.
+
+## Offset with 300 samples
+
+The offset bench was run with 300 mismatch samples at ff_hot, the corner where the 30-sample row is worst, at each of the row's inputs, with `make offset300` (schematic). The mean and sigma below are those of the 300 samples.
+
+| Input (V) | Mean (mV) | Sigma (mV) | Mean plus three sigma (mV) |
+|---|---|---|---|
+| 0.3 | 0.11 | 2.25 | 6.86 |
+| 1.5 | 0.09 | 2.25 | 6.85 |
+| 1.65 | 0.09 | 2.21 | 6.72 |
+| 1.8 | 0.09 | 2.15 | 6.54 |
+| 2.7 | 0.26 | 2.34 | 7.28 |
+
+The 30-sample row at ff_hot gave 7.63 mV at 2.7 V, within the 1 mV that 30 samples allow for three sigma.
+
+## Bench times
+
+The clean-clone CI run of 2026-12-25 (`.ci/run`, 68.4 CPU-minutes, 14.1 minutes on 8 cores) ran each bench once at each corner, one ngspice process on one core per run. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. Two simulations outside CI ran on the machine at the same time, so the ten processes shared eight cores and these times are somewhat above each run's CPU time. The startup bench's second run under the planted fault is not included.
+
+| Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|---|
+| function | 1 | 475 | 464 | 475 |
+| active | 1 | 538 | not run | not run |
+| wake | 1 | 287 | 333 | 261 |
+| pd | 1 | 152 | 172 | 155 |
+| thd | 1 | 51 | 58 | 43 |
+| xtalk | 1 | 47 | 41 | 39 |
+| settle | 1 | 33 | 41 | 36 |
+| stability | 1 | 40 | 38 | 38 |
+| startup | 1 | 2 | 3 | 2 |
+| offset | 150 | 244 | 237 | 213 |
+| bufthd | 30 | 192 | 184 | 175 |
+
+The function and active benches, with the sequencer as kit-cell transistors, take 2,500 of the 5,060 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
