@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work from the requirements and the plan
 alone. Each finding below was worked through as a concrete case, and the plan
-was fixed before the circuits were drawn up. A second reading of the plan added
-cases S1 to S4. The figures in the failing-case column are the review's own
-estimates from the plan, not simulated here. The last column names the bench or
-run that covers each case, or says why there is none yet.
+was fixed before the circuits were drawn up. A second reading of the plan
+added cases S1 to S4, and a reading of the first cut added D1 to D8 and E1 to
+E4. The figures in the failing-case column are the review's own estimates from
+the plan, not simulated here. The last column names the bench or run that
+covers each case, or says why there is none yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +143,8 @@ names what now covers each one.
        reset release, the synchroniser and the wake count, and be high again
        afterwards.
      - pd_pulse row (wake bench, sequencer under d_cosim) and pd_pulse_cells
-       row (active bench, kit-cell sequencer). Recorded runs, section Pulse
-       restart with pd left out of the reset.
+       row (active bench, kit-cell sequencer). Recorded runs, section The pd
+       pulse row against a sequencer that ignores pd.
    * - D2
      - The settling measurement took the last sample as the final value, so
        an output that never moved read as settled in 0 ns, and a dead output
@@ -176,8 +177,12 @@ names what now covers each one.
        next power-down.
      - High
      - The start-up bench dips VDDA to 2.4 V and back while enabled and
-       requires recovery within 500 ns.
-     - startup bench (recovery time printed and held to 500 ns).
+       requires recovery within 500 ns. The bias rides through the dip at
+       every corner, its current sagging to 75 to 85%, so it was not
+       changed. The kick still re-arms only in power-down, so an outage
+       that drains the multiplier's nodes while enabled is not covered.
+     - startup_dip row of the project (18 to 22 ns), and the crossings
+       in Recorded runs, section Block benches at the crossings.
    * - D6
      - The buffer's input pairs and summing sources were 4.6 to 6 times the
        geometric program's areas, set by hand for the N-to-P offset step and
