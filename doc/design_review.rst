@@ -27,7 +27,8 @@ covers each case, or says why there is none yet.
      - Constant-gm input stage with a current switch, gm within 15% from
        0.3 V to VDDA-0.3 V. The model's bandwidth is a function of the input
        level.
-     - stability bench at three inputs (gm flatness printed), thd row.
+     - stability bench over every input level (gm flatness printed), thd
+       row.
        The model_agreement row is not built yet.
    * - R2
      - The sequencer's kit flip-flops leak 14 to 20 nA each at ff_hot, so an
@@ -52,8 +53,8 @@ covers each case, or says why there is none yet.
      - Design target 7 mV at each input. The summing sources are degenerated
        and the geometric program's offset constraint uses the real gm ratios
        and every mismatch term.
-     - offset row, 30 seeds at 0.3 V, mid-supply and 2.7 V. The 300-sample
-       run outside CI is not run yet.
+     - offset row, 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V at every
+       corner. Recorded runs, section Offset with 300 samples.
    * - R5
      - With VDDA rising before VDD, the latch shifters settle at random, so two
        switches can close and short two pads.
