@@ -166,3 +166,25 @@ The clean-clone CI run of 2026-12-25 (`.ci/run`, 68.4 CPU-minutes, 14.1 minutes 
 | bufthd | 30 | 192 | 184 | 175 |
 
 The function and active benches, with the sequencer as kit-cell transistors, take 2,500 of the 5,060 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
+
+## Power-up in either supply order
+
+`make powerup` runs the whole circuit, with the sequencer as kit-cell transistors, through eight cases at ss_cold and ff_hot: VDDA before VDD and VDD before VDDA (the second supply starts 500 ns after the first is up), 1 us and 100 us ramps, and pd held high or low from the start (schematic). rst_n stays released, so only the macro's own power-on reset clears the sequencer. The clock is held low through the ramps and starts 200 ns after both supplies are up. A switch counts as closed while its gate is above half VDDA and VDDA is above 0.7 V. The peak currents are taken over the ramps, before the clock starts.
+
+The ff_hot run finished all eight cases. The ss_cold run had finished three cases after 66 CPU-minutes and was still in the fourth (VDDA first, 100 us ramps, pd low) when these results were taken, so its last five cases are not recorded.
+
+| Case | Corner | Most switches closed at once | With pd high, en and ready stay low | With pd low, wakes onto channel 0 alone | Peak VDDA current (uA) | Peak VDD current (uA) |
+|---|---|---|---|---|---|---|
+| VDDA first, 1 us, pd high | ff_hot | 0 | yes | | 44 | 0.30 |
+| VDDA first, 1 us, pd low | ff_hot | 1 | | yes, ready 689 ns after the clock starts | 1813 | 324 |
+| VDDA first, 100 us, pd high | ff_hot | 0 | yes | | 0.45 | 0.004 |
+| VDDA first, 100 us, pd low | ff_hot | 1 | | yes, 689 ns | 1624 | 129 |
+| VDD first, 1 us, pd high | ff_hot | 0 | yes | | 30 | 78 |
+| VDD first, 1 us, pd low | ff_hot | 1 | | yes, 689 ns | 39 | 78 |
+| VDD first, 100 us, pd high | ff_hot | 0 | yes | | 0.36 | 80 |
+| VDD first, 100 us, pd low | ff_hot | 1 | | yes, 689 ns | 0.66 | 1.2 |
+| VDDA first, 1 us, pd high | ss_cold | 0 | yes | | 86 | 0.28 |
+| VDDA first, 1 us, pd low | ss_cold | 1 | | yes, 690 ns | 1171 | 285 |
+| VDDA first, 100 us, pd high | ss_cold | 0 | yes | | 8.3 | 0.003 |
+
+No case closed two switches, or a switch together with the park switch. With pd high the macro stays in power-down in either order, and with pd low it goes through its normal wake-up once the clock runs. The largest peaks come with VDDA first and pd low, when VDD rises under a powered VDDA side: up to 1.8 mA from VDDA and 0.32 mA from VDD at ff_hot. The VDD peak is expected from the VDD_SW switch XM13 and its discharge XM14 conducting together while pd_hv passes mid-level, but neither peak's source was traced in this run. With pd held high, as the README asks, the peaks stay below 90 uA from VDDA and 80 uA from VDD.
