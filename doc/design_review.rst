@@ -62,7 +62,9 @@ covers each case, or says why there is none yet.
      - Every VDDA-side latch is skewed to power up off, and the datasheet
        requires pd high until both supplies are up.
      - Power-up bench outside CI (make powerup), in Recorded runs, section
-       Power-up in either supply order. Its ss_cold run is not complete.
+       Power-up in either supply order. With VDD first on a slow ramp and
+       pd low the power-on reset does not assert, which is listed as
+       pending.
    * - R6
      - pd asserted in ON with the input at 2.7 V closes the park switch while
        the channel is still closed, drawing about 0.9 mA from the pad.

@@ -57,6 +57,21 @@ Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 2 --out b
 | CPU time of the wake run (s) | 187 | 209 | 184 | about 20 min at tt, 45 min at ss_cold |
 | CPU time of the pd run (s) | 103 | 112 | 101 | about 11 min at tt |
 
+These runs used the buffer as it stood in that CI run, so that the two sequencers are compared on the same circuit. With the buffer resized from the device sizing report, the same six runs (`-j 1 --out build/work/seq/final2_BENCH_CORNER`) gave the figures below. Only the buffer differs between the two sets.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake_ns (ns) | 1309.2 | 1567.8 | 1145.3 |
+| wake_high_ns (ns) | 1306.1 | 1567.8 | 1145.3 |
+| pulse_wake_ns (ns) | 1309.2 | 1383.6 | 1103.2 |
+| wake_low_ns (ns) | 912.6 | 941.6 | 845.1 |
+| pulse_restart | 1 | 1 | 1 |
+| ipd_na (nA) | 11.26 | 12.02 | 33.65 |
+| ready_low_in_pd | 1 | 1 | 1 |
+| entry_disturb_mv (mV) | 123.5 | 102.4 | 149.6 |
+| CPU time of the wake run (s) | 201 | 225 | 191 |
+| CPU time of the pd run (s) | 105 | 129 | 94 |
+
 Every window of the wake bench now lasts at least 2100 ns, the 2000 ns limit and the 100 ns that the settling measure needs, and each is judged against its own target (2.7 V, 2.7 V and 0.3 V). The pd pulse sits between the clock edges at 2260 ns and 2322.5 ns, and the power-down before the last window lasts 200 ns instead of 400 ns. ready_low_in_pd now also needs ready high before power-down, so a dead ready fails it. In a tt run of the same bench with the inner nets saved, VDD_SW was below 10 mV 40 ns into power-down and the buffer's gate clamp within 2 mV of VDDA after 180 ns.
 
 ## Solver settings of the wake and pd benches
@@ -169,22 +184,33 @@ The function and active benches, with the sequencer as kit-cell transistors, tak
 
 ## Power-up in either supply order
 
-`make powerup` runs the whole circuit, with the sequencer as kit-cell transistors, through eight cases at ss_cold and ff_hot: VDDA before VDD and VDD before VDDA (the second supply starts 500 ns after the first is up), 1 us and 100 us ramps, and pd held high or low from the start (schematic). rst_n stays released, so only the macro's own power-on reset clears the sequencer. The clock is held low through the ramps and starts 200 ns after both supplies are up. A switch counts as closed while its gate is above half VDDA and VDDA is above 0.7 V. The peak currents are taken over the ramps, before the clock starts.
+The powerup bench runs the whole circuit with its kit-cell sequencer through eight cases at each corner: VDDA before VDD and VDD before VDDA, ramps of 1 us and 100 us, and pd held high from the start (as the README asks) or low from the start. The second supply starts 500 ns after the first is up. VDRV, and with it every control, rises with VDD. rst_n is released throughout, so only the macro's own power-on reset clears the sequencer, and the inputs are grounded through their 1 kOhm sources. The clock is held low through the ramps and runs for twenty cycles from 200 ns after both supplies are up.
 
-The ff_hot run finished all eight cases. The ss_cold run had finished three cases after 66 CPU-minutes and was still in the fourth (VDDA first, 100 us ramps, pd low) when these results were taken, so its last five cases are not recorded.
+A switch counts as closed while its gate (on0 to on7, park_hv) is above half VDDA and VDDA is above 0.7 V. The peak currents are taken over the ramps, before the clock starts. With pd high, a case passes (stays_off) when en, en_hv and ready never rise. With pd low, it passes (wakes) when ready stays low until the clock runs and then rises with channel 0 the only switch closed.
 
-| Case | Corner | Most switches closed at once | With pd high, en and ready stay low | With pd low, wakes onto channel 0 alone | Peak VDDA current (uA) | Peak VDD current (uA) |
-|---|---|---|---|---|---|---|
-| VDDA first, 1 us, pd high | ff_hot | 0 | yes | | 44 | 0.30 |
-| VDDA first, 1 us, pd low | ff_hot | 1 | | yes, ready 689 ns after the clock starts | 1813 | 324 |
-| VDDA first, 100 us, pd high | ff_hot | 0 | yes | | 0.45 | 0.004 |
-| VDDA first, 100 us, pd low | ff_hot | 1 | | yes, 689 ns | 1624 | 129 |
-| VDD first, 1 us, pd high | ff_hot | 0 | yes | | 30 | 78 |
-| VDD first, 1 us, pd low | ff_hot | 1 | | yes, 689 ns | 39 | 78 |
-| VDD first, 100 us, pd high | ff_hot | 0 | yes | | 0.36 | 80 |
-| VDD first, 100 us, pd low | ff_hot | 1 | | yes, 689 ns | 0.66 | 1.2 |
-| VDDA first, 1 us, pd high | ss_cold | 0 | yes | | 86 | 0.28 |
-| VDDA first, 1 us, pd low | ss_cold | 1 | | yes, 690 ns | 1171 | 285 |
-| VDDA first, 100 us, pd high | ss_cold | 0 | yes | | 8.3 | 0.003 |
+The run was `signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2 --out build/work/seq/powerup`, which `make powerup` runs with the default output folder. It took 8930 s CPU at ss_cold and 3630 s at ff_hot.
 
-No case closed two switches, or a switch together with the park switch. With pd high the macro stays in power-down in either order, and with pd low it goes through its normal wake-up once the clock runs. The largest peaks come with VDDA first and pd low, when VDD rises under a powered VDDA side: up to 1.8 mA from VDDA and 0.32 mA from VDD at ff_hot. The VDD peak is expected from the VDD_SW switch XM13 and its discharge XM14 conducting together while pd_hv passes mid-level, but neither peak's source was traced in this run. With pd held high, as the README asks, the peaks stay below 90 uA from VDDA and 80 uA from VDD.
+| Case | Corner | Switches closed at most | VDDA peak (uA) | VDD peak (uA) | Outcome |
+|---|---|---|---|---|---|
+| VDDA first, 1 us, pd high | ss_cold | 0 | 86.5 | 0.28 | stays off |
+| VDDA first, 1 us, pd high | ff_hot | 0 | 44.0 | 0.30 | stays off |
+| VDDA first, 100 us, pd high | ss_cold | 0 | 8.35 | 0.003 | stays off |
+| VDDA first, 100 us, pd high | ff_hot | 0 | 0.45 | 0.004 | stays off |
+| VDD first, 1 us, pd high | ss_cold | 0 | 42.9 | 4.91 | stays off |
+| VDD first, 1 us, pd high | ff_hot | 0 | 29.9 | 77.8 | stays off |
+| VDD first, 100 us, pd high | ss_cold | 0 | 0.57 | 2.06 | stays off |
+| VDD first, 100 us, pd high | ff_hot | 0 | 0.36 | 79.5 | stays off |
+| VDDA first, 1 us, pd low | ss_cold | 1 | 1171 | 285 | wakes, ready 690 ns after the clock starts |
+| VDDA first, 1 us, pd low | ff_hot | 1 | 1813 | 324 | wakes, ready 689 ns after the clock starts |
+| VDDA first, 100 us, pd low | ss_cold | 1 | 928 | 99.6 | wakes, ready 690 ns after the clock starts |
+| VDDA first, 100 us, pd low | ff_hot | 1 | 1624 | 129 | wakes, ready 689 ns after the clock starts |
+| VDD first, 1 us, pd low | ss_cold | 1 | 45.5 | 536 | wakes, ready 690 ns after the clock starts |
+| VDD first, 1 us, pd low | ff_hot | 1 | 38.6 | 77.9 | wakes, ready 689 ns after the clock starts |
+| VDD first, 100 us, pd low | ss_cold | 1 | 1.79 | 2.06 | wakes, ready 690 ns after the clock starts |
+| VDD first, 100 us, pd low | ff_hot | 1 | 0.66 | 1.17 | wakes, ready 689 ns after the clock starts |
+
+No case closed two switches at once, and with pd high no switch closed at all. The largest currents flow with pd low and VDDA up first, when VDD's rise flips the pd latch. VDDA then supplies up to 1.8 mA while pd_hv falls through mid-level, and VDD up to 324 uA, which with VDD_SW still at 0 V can only pass through XM13 into XM14. On the 100 us ramps the VDD peak comes a little later, as VDD_SW's capacitor charges. With VDD first and pd low at ss_cold, VDD's 536 uA charges VDD_SW's capacitor once VDDA drives pd_hv low. With pd high, the largest VDD current is the 79.5 uA at ff_hot while pd_hv rises through mid-level behind a slow VDDA, again through XM13 and XM14.
+
+With VDD first over 100 us at ff_hot, VDD_SW follows VDD from about 0.5 V and por_n follows VDD_SW, so the power-on reset never asserts. With pd high the sequencer is held in reset by pd itself. With pd low it starts from whatever state its flip-flops powered up in. It woke correctly in this run, but that state is not defined, so this case is listed in signoff/pending. At ss_cold the same case held por_n low until VDD was fully up, and with VDDA first it stayed low for 60 ns to 130 ns after VDD_SW came up.
+
+The first run of this bench capped the step at a two-thousandth of the ramp (50 ns for the 100 us ramps) and had no guard source. It stopped with 'timestep too small' in three cases, so signoff voided it. These were VDDA first, 100 us, pd low at ff_hot (155.6 us, just after the pd latch flipped) and at ss_cold (179.9 us), and VDD first, 100 us, pd low at ss_cold (200.8 us, 0.1 us after the clock started). The failing case, run by hand from the deck that signoff wrote, passed the latch's flip with a 10 ns cap but stopped again at a clock edge at ff_hot. With the guard source that cuts the step near 0.5 ns once the clock runs, it ran through at ss_cold. The bench was then run again in full as above.
