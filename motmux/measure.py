@@ -83,37 +83,35 @@ def interpolate(time, values, at):
     return result
 
 
-def tone(time, values, freq, periods, harmonic=1, points=1024):
-    """Amplitude of one harmonic over the last whole periods of the record."""
+def period_grid(time, freq, periods, points=1024):
+    """Even time points over the last whole periods of the record."""
     stop = time[-1]
     start = stop - periods / freq
     if start < time[0]:
         raise MeasureError(f"the record is shorter than {periods} periods of {freq:.6g} Hz")
     count = points * periods
-    grid = [start + (stop - start) * index / count for index in range(count)]
+    return [start + (stop - start) * index / count for index in range(count)]
+
+
+def tone(time, values, freq, periods, harmonic=1):
+    """Amplitude of one harmonic over the last whole periods of the record."""
+    grid = period_grid(time, freq, periods)
     samples = interpolate(time, values, grid)
-    phase = [2 * math.pi * harmonic * freq * (point - start) for point in grid]
+    phase = [2 * math.pi * harmonic * freq * (point - grid[0]) for point in grid]
     real = sum(sample * math.cos(angle) for sample, angle in zip(samples, phase))
     imag = sum(sample * math.sin(angle) for sample, angle in zip(samples, phase))
-    return 2 * math.hypot(real, imag) / count
+    return 2 * math.hypot(real, imag) / len(grid)
 
 
-def mean_over(time, values, freq, periods, points=1024):
+def mean_over(time, values, freq, periods):
     """Mean of a waveform over the last whole periods of the record."""
-    stop = time[-1]
-    start = stop - periods / freq
-    if start < time[0]:
-        raise MeasureError(f"the record is shorter than {periods} periods of {freq:.6g} Hz")
-    count = points * periods
-    grid = [start + (stop - start) * index / count for index in range(count)]
-    return sum(interpolate(time, values, grid)) / count
+    grid = period_grid(time, freq, periods)
+    return sum(interpolate(time, values, grid)) / len(grid)
 
 
 def lowest_over(time, values, freq, periods):
     """Least sample of a waveform over the last whole periods of the record."""
-    start = time[-1] - periods / freq
-    if start < time[0]:
-        raise MeasureError(f"the record is shorter than {periods} periods of {freq:.6g} Hz")
+    start = period_grid(time, freq, periods)[0]
     return min(value for point, value in zip(time, values) if point >= start)
 
 

@@ -101,6 +101,18 @@ class DeviceModel:
         return float(self.fits["coff"].model(w, l))
 
 
+def _shifts(rows, main, selected, swept, shifted, missing):
+    """Each selected row's swept value, and its shift from the main sweep's matching row."""
+    values, shifts = [], []
+    for index in np.flatnonzero(selected):
+        reference = _reference_rows(rows, main, index)
+        if not np.any(reference):
+            raise ValueError(missing.format(index))
+        values.append(rows[swept][index])
+        shifts.append(rows[shifted][index] - rows[shifted][reference][0])
+    return values, shifts
+
+
 def _reference_rows(rows, main, index):
     return (main & (rows["w_um"] == rows["w_um"][index])
             & (rows["l_um"] == rows["l_um"][index])
@@ -126,26 +138,15 @@ def build_model(device, corner, rows, log=print):
     body_rows = rows["vsb_v"] > 0
     if not np.any(body_rows):
         raise ValueError(f"{device} {corner}: sweep has no body-effect rows")
-    shifts, vsb = [], []
-    for index in np.flatnonzero(body_rows):
-        reference = _reference_rows(rows, main, index)
-        if not np.any(reference):
-            raise ValueError(f"{device} {corner}: body row {index} has no VSB 0 reference")
-        vsb.append(rows["vsb_v"][index])
-        shifts.append(rows["vth_v"][index] - rows["vth_v"][reference][0])
+    vsb, shifts = _shifts(rows, main, body_rows, "vsb_v", "vth_v",
+                          f"{device} {corner}: body row {{}} has no VSB 0 reference")
     body = fit.fit_body_effect(vsb, shifts)
 
     drain_rows = (rows["vsb_v"] == 0) & (rows["vds_v"] != VDS_V)
     if not np.any(drain_rows):
         raise ValueError(f"{device} {corner}: sweep has no drain-voltage rows")
-    shifts, vds = [], []
-    for index in np.flatnonzero(drain_rows):
-        reference = _reference_rows(rows, main, index)
-        if not np.any(reference):
-            raise ValueError(f"{device} {corner}: drain row {index} has no VDS "
-                             f"{VDS_V:g} V reference")
-        vds.append(rows["vds_v"][index])
-        shifts.append(rows["vgs_v"][index] - rows["vgs_v"][reference][0])
+    vds, shifts = _shifts(rows, main, drain_rows, "vds_v", "vgs_v",
+                          f"{device} {corner}: drain row {{}} has no VDS {VDS_V:g} V reference")
     drain = fit.fit_drain_shift(vds, shifts, VDS_V)
 
     return DeviceModel(device, corner, fits, body,
