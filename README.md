@@ -15,7 +15,7 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-Every figure below comes from the schematic, with each block's estimated wire loads, in the CI run of 2026-12-25 (`.ci/run` on a clean clone, which calls `signoff run signoff/motmux.toml`). No block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner.
+Every figure below comes from the schematic, with each block's estimated wire loads, in the CI run of 2026-12-25 on commit 218583d (`.ci/run` on a clean clone with the shared lock beside it, which calls `signoff run signoff/motmux.toml`). No block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The Verilog-A model and its agreement row, the sequencer's logic bench, reset te
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-25 took 68.4 CPU-minutes and 14.1 minutes on 8 cores, as `.ci/run` prints at its end. Two simulations outside CI ran on the same machine during it. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts, the model and the logic flow are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts, the model and the logic flow are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Ports
 

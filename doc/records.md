@@ -36,13 +36,13 @@ At ss_cold the pd row reads 54.7 nA, above its tt (17.5 nA) and ff_hot (30.7 nA)
 | 4.9 to 5.9 | 17.0 |
 | 5.9 to 6.9 | 9.0 |
 
-The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot. This run was made on the first cut's buffer. With the buffer sized by the geometric program the row reads 12.0 nA at ss_cold, 11.3 nA at tt and 33.7 nA at ff_hot (CI run of 2026-12-25), and the extended run was not repeated.
+The row's figure at ss_cold is therefore an upper bound. The same extended run was not made at tt or ff_hot. This run was made on the first cut's buffer. With the buffer sized by the geometric program the row reads 12.0 nA at ss_cold, 11.3 nA at tt and 33.7 nA at ff_hot (CI run of 2026-12-25 on commit 218583d), and the extended run was not repeated.
 
 ## Wake and power-down benches with the sequencer under d_cosim
 
 The wake and pd benches run every analog block as transistors and the sequencer as its synthesised gate-level netlist in Icarus, under ngspice's d_cosim. `make cosim` compiles the Yosys netlist with the kit's standard-cell Verilog models into `build/cosim/motmux_seq.vvp`. In the testbench rig, adc bridges read the sequencer's inputs from the real nets at half the logic supply, and dac bridges drive its outputs into kit buffers (sg13g2_buf_1) on VDD_SW. The level shifters therefore see the edges of a kit cell, and the outputs die with VDD_SW in power-down as they do with the kit-cell sequencer.
 
-Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 2 --out build/work/seq/final_BENCH_CORNER`, timed with `/usr/bin/time`. The kit-cell figures and run times are those of the last clean-clone CI run.
+Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 2 --out build/work/seq/final_BENCH_CORNER`, timed with `/usr/bin/time`. The kit-cell figures and run times are those of the first cut's clean-clone CI run, which ran the wake and pd benches with the kit-cell sequencer.
 
 | Figure | tt | ss_cold | ff_hot | Kit-cell sequencer |
 |---|---|---|---|---|
@@ -160,27 +160,27 @@ The offset bench was run with 300 mismatch samples at ff_hot, the corner where t
 | 1.8 | 0.09 | 2.15 | 6.54 |
 | 2.7 | 0.26 | 2.34 | 7.28 |
 
-The 30-sample row at ff_hot gave 7.63 mV at 2.7 V, within the 1 mV that 30 samples allow for three sigma.
+The 30-sample row at ff_hot gave 7.63 mV at 2.7 V in the CI run on commit 218583d, within the 1 mV that 30 samples allow for three sigma.
 
 ## Bench times
 
-The clean-clone CI run of 2026-12-25 (`.ci/run`, 68.4 CPU-minutes, 14.1 minutes on 8 cores) ran each bench once at each corner, one ngspice process on one core per run. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. Two simulations outside CI ran on the machine at the same time, so the ten processes shared eight cores and these times are somewhat above each run's CPU time. The startup bench's second run under the planted fault is not included.
+The clean-clone CI run of 2026-12-25 on commit 218583d (`.ci/run`, 59.4 CPU-minutes, 10.2 minutes on 8 cores, nothing else running) ran each bench once at each corner, one ngspice process on one core per run. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. With eight processes on eight cores they are close to each run's CPU time. The startup bench's second run under the planted fault is not included.
 
 | Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|---|
-| function | 1 | 475 | 464 | 475 |
-| active | 1 | 538 | not run | not run |
-| wake | 1 | 287 | 333 | 261 |
-| pd | 1 | 152 | 172 | 155 |
-| thd | 1 | 51 | 58 | 43 |
-| xtalk | 1 | 47 | 41 | 39 |
-| settle | 1 | 33 | 41 | 36 |
-| stability | 1 | 40 | 38 | 38 |
-| startup | 1 | 2 | 3 | 2 |
-| offset | 150 | 244 | 237 | 213 |
-| bufthd | 30 | 192 | 184 | 175 |
+| function | 1 | 365 | 353 | 359 |
+| active | 1 | 370 | not run | not run |
+| wake | 1 | 188 | 227 | 181 |
+| pd | 1 | 103 | 118 | 99 |
+| thd | 1 | 29 | 32 | 28 |
+| xtalk | 1 | 26 | 26 | 26 |
+| settle | 1 | 22 | 23 | 21 |
+| stability | 1 | 29 | 25 | 29 |
+| startup | 1 | 2 | 2 | 2 |
+| offset | 150 | 145 | 153 | 151 |
+| bufthd | 30 | 122 | 127 | 127 |
 
-The function and active benches, with the sequencer as kit-cell transistors, take 2,500 of the 5,060 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
+The function and active benches, with the sequencer as kit-cell transistors, take 1,450 of the 3,510 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone. An earlier clean-clone run of the same benches, made while two power-up simulations shared the machine, took 68.4 CPU-minutes and 14.1 minutes and gave the same figures.
 
 ## Power-up in either supply order
 
