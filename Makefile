@@ -6,7 +6,7 @@ CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic cosim sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
+.PHONY: all logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
 
 all: logic sizing
 
@@ -34,6 +34,18 @@ build/cosim/motmux_seq.vvp: build/logic/motmux_seq.json $(CELLS_VERILOG)/sg13g2_
 	{ echo '`timescale 1ns/10ps'; cat build/logic/motmux_seq.v; } > build/cosim/motmux_seq.v
 	iverilog -g2005 -s motmux_seq -o $@ build/cosim/motmux_seq.v $(CELLS_VERILOG)/sg13g2_stdcell.v \
 		$(CELLS_VERILOG)/sg13g2_udp.v 2> build/cosim/iverilog.log || { cat build/cosim/iverilog.log; exit 1; }
+
+# run the sequencer's testbench and reset test on its RTL and netlist
+tb: build/logic/motmux_seq.json
+	$(PYTHON) -m motmux.logic
+
+# place and route the sequencer with the stock OpenROAD flow
+flow: build/logic/motmux_seq.json
+	$(PYTHON) -m motmux.flow
+
+# draw the routed sequencer into doc/sequencer_layout.png
+sequencer_layout: flow
+	$(PYTHON_EXE) doc/sequencer_layout.py
 
 # fit the device models and size from the committed sweeps
 sizing:

@@ -28,12 +28,13 @@ Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0)
 * with park low eight edges later at 885 ns, and ready_core on the next edge. The
 * change to channel 1 lands on the edge at 1572.5 ns, where the sequencer registers
 * a select that moved at 1557 ns, and both switch lines move on that one edge.
+* ready_core is low for that one clock cycle.
 Ven en_src 0 pwl(0 0 385n 0 386n {vdd_logic})
 Vpark park_src 0 pwl(0 0 100n {vdd_logic} 885n {vdd_logic} 886n 0)
 Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0)
 Vsw1 sw1_src 0 pwl(0 0 1572.5n 0 1573.5n {vdd_logic})
 Vsw_off sw_off 0 0
-Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic})
+Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0 1635n 0 1636n {vdd_logic})
 
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
 + sw0_src sw1_src sw_off sw_off sw_off sw_off sw_off sw_off ready_src

@@ -105,7 +105,9 @@ covers each case, or says why there is none yet.
      - pd asserts the sequencer's reset asynchronously. pwrctl holds por_n low
        from pd_hv until VDD_SW is up and a delay has passed, so even a short
        pulse gives a full restart.
-     - pd_pulse row of the project (wake bench, short-pulse case).
+     - pd_pulse row of the project (wake bench, short-pulse case), and the
+       logic_bench row, whose testbench checks a restart after every pd
+       pulse, many of them shorter than a clock period.
    * - S3
      - THD, settling and wake-up are judged only on the schematic buffer and
        bias, although both are drawn, so a slow tail from layout capacitance
@@ -243,7 +245,8 @@ Review of the revised plan
      - Low
      - The logic's bench, reset test and flow depend only on the corners
        being closed.
-     - Not built yet. Listed as pending.
+     - logic_bench, logic_reset, logic_setup_slack, logic_hold_slack and
+       logic_route rows, built before the layout.
    * - E4
      - A fault that patches a drawn block's schematic stops being caught once
        signoff simulates the extracted netlist.

@@ -62,9 +62,11 @@ module motmux_seq (
     end
 
     // raise ready a cycle after the switch command, once the shifter has closed it
+    // A channel change drops ready for that cycle too, because the old switch opens
+    // at once and the new one closes only after the shifter's turn-on delay.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) ready <= 1'b0;
-        else          ready <= connected & connect_next;
+        else          ready <= connected & connect_next & sw[sel];
     end
 
     assign park = ~connected;

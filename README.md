@@ -37,7 +37,7 @@ Every figure below comes from the schematic, with each block's estimated wire lo
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-The Verilog-A model and its agreement row, the sequencer's logic bench, reset test and OpenROAD flow, and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
+The Verilog-A model and its agreement row and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
 ### How the benches run the sequencer
 
@@ -46,6 +46,24 @@ The Verilog-A model and its agreement row, the sequencer's logic bench, reset te
 | function, active | synthesised netlist as kit-cell transistors |
 | wake, pd | synthesised netlist in Icarus under ngspice's d_cosim, its outputs through kit buffers on VDD_SW |
 | thd, xtalk, settle | not acting during the measurement, so kit buffers on VDD_SW drive the shifters in the sequencer's order |
+| logic | RTL and synthesised netlist in Icarus, around a behavioural model of the channel |
+| flow | synthesised netlist, placed and routed by the stock OpenROAD flow |
+
+### The sequencer's own checks
+
+The logic bench (`python3 -m motmux.logic`) runs `tb/motmux_seq_tb.sv` in Icarus on the RTL and on the synthesised netlist with the kit's cell models, 16,000 clock cycles each with seed 1. The testbench wraps the sequencer in a model of the channel. Each level shifter turns on after a delay drawn from 15 to 40 ns and off after 1 to 5 ns, and pd forces every one off. The bias is ready 500 ns after en, and the output follows the selected input through time constants of 10 ns and 20 ns, slewing at 12 V/us. pwrctl's power-on reset pulls por_n low 2 ns after pd rises and releases it 30 to 100 ns after pd falls. The stimulus mixes pd pulses shorter than a clock period, power-downs of 0.2 to 3 us with a new wake_cycles (8 in half of them), channel changes and rst_n pulses. Every asynchronous edge lies at least 2 ns from a rising clock edge, because the zero-delay models cannot show which edge a metastable synchroniser would take.
+
+Every 0.5 ns the testbench checks the following, and counts each failing check as a failure:
+- at most one switch is commanded and at most one is closed
+- park is commanded and closed only while no switch is
+- ready is high only while a switch is closed, and low throughout power-down
+- the switch is commanded wake_cycles clock cycles after en (one cycle for a wake_cycles of 0)
+- every pd pulse clears the sequencer and is followed by a new wake-up
+- every output equals a reference model that counts the clock edges since the last reset release, sampled at least 2 ns from a clock edge or an asynchronous input change
+
+The reset test (`tb/motmux_seq_reset_tb.sv`) starts with every reset input unknown, asserts rst_n, por_n or pd alone, and over 2,000 cycles of random stimulus counts every output bit that is unknown or high-impedance, twice in each clock cycle. It runs for each reset on both views.
+
+The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release.
 
 ### CI's cost
 
@@ -61,13 +79,13 @@ The clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and
 | rst_n | in | VDD | asynchronous reset, active low |
 | pd | in | VDD | power-down request, asynchronous, active high |
 | sel0 to sel2 | in | VDD | channel select, sampled on the rising clock edge |
-| wake_cycles0 to wake_cycles3 | in | VDD | clock cycles from bias release to switch close, tie to 8 |
-| ready | out | VDD | high while a channel is connected, low in power-down |
+| wake_cycles0 to wake_cycles3 | in | VDD | clock cycles from bias release to switch close, tie to 8 (0 counts as 1) |
+| ready | out | VDD | high while a channel is connected, low for one clock cycle at a channel change and throughout power-down |
 | VDDA, VDD, VSS | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, one ground; hold pd high until both supplies are up |
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 ```
 make demo    # the whole channel at typical, each channel's error against its input
@@ -76,7 +94,7 @@ make test    # logic netlist, Python tests, signoff on every configuration, the 
 
 Three longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, and `make powerup` ramps the supplies in both orders.
 
-`make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
+`make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make tb` runs the sequencer's testbench and reset test in Icarus on its RTL and on that netlist, and `make flow` places and routes the same netlist with the stock OpenROAD flow (`make sequencer_layout` then draws `doc/sequencer_layout.png`). `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
 
 ## Layout of the repository
 
@@ -84,8 +102,10 @@ Three longer runs are kept outside CI, and their results are in Recorded runs. `
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the top level `motmux.sp` and the generated sequencer netlist |
 | rtl/ | the sequencer in SystemVerilog |
+| tb/ | the sequencer's self-checking testbench and reset test |
+| flow/ | the sequencer's OpenROAD configuration and constraints |
 | bench/ | ngspice testbenches, one per row of the specification, plus block benches |
-| motmux/ | Python: `sizing` (sweep, fit, geometric program) and `measure` (THD, tone and settling from bench waveforms) |
+| motmux/ | Python: `sizing` (sweep, fit, geometric program), `measure` (THD, tone and settling from bench waveforms), `logic` and `flow` (the sequencer's command benches) |
 | sizing/ | sweep files, the buffer's operating point and the sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and recorded runs |

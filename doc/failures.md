@@ -50,3 +50,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 **The clocked benches stalled once the step cap was lifted.** Without trtol=1 and the 0.5 ns cap, the function and active benches stopped with 'timestep too small' at 166 ns at ss_cold, on a clock edge while VDD_SW rose. trtol=1 alone runs them clean, so both keep it and drop the cap. The benches with XSPICE devices get trtol=1 from ngspice itself.
 
 **The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.
+
+## Sequencer
+
+**ready stayed high through a channel change.** The sequencer's testbench failed its first run with "ready with no switch closed" at every channel change. On the edge that registers a new sel, the old switch opens within 5 ns while the new one closes only after its shifter's turn-on delay of 15 to 40 ns, and ready stayed high through that gap. The ready register now also requires that the registered decode already selects the new sel (`sw[sel]`), so ready drops for the one clock cycle in which the switch changes. This costs seven cells. The settling bench's ready line follows the same cycle.
