@@ -15,7 +15,7 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-Every figure below comes from the schematic, with each block's estimated wire loads, in the CI run of 2026-12-25 on commit 218583d (`.ci/run` on a clean clone with the shared lock beside it, which calls `signoff run signoff/motmux.toml`). No block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner.
+Every figure below comes from the CI run of 2026-12-26 on commit aa672fa (`.ci/run` on a clean clone with the shared lock beside it, which calls `signoff run signoff/motmux.toml`). The analog figures come from the schematic, with each block's estimated wire loads, since no block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -34,6 +34,11 @@ Every figure below comes from the schematic, with each block's estimated wire lo
 | A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | every corner |
 | A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | tt only |
 | ready low through power-down | low | low | every corner |
+| Sequencer testbench failures, RTL and netlist | 0 | 0 | |
+| Unknown outputs after reset, RTL and netlist | 0 | 0 | |
+| Setup slack of the routed sequencer, 5% derate | 0 ns | 8.97 ns | slow |
+| Hold slack of the routed sequencer, 5% derate | 0 ns | 0.114 ns | fast |
+| Detailed-route violations of the sequencer | 0 | 0 | |
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
@@ -63,11 +68,11 @@ Every 0.5 ns the testbench checks the following, and counts each failing check a
 
 The reset test (`tb/motmux_seq_reset_tb.sv`) starts with every reset input unknown, asserts rst_n, por_n or pd alone, and over 2,000 cycles of random stimulus counts every output bit that is unknown or high-impedance, twice in each clock cycle. It runs for each reset on both views.
 
-The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release.
+The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release. In the CI run the worst setup path is that bound, from por_n (8.97 ns of slack), and the worst clocked path, from wake_cycles1, has 48.1 ns, as the finish stage's report gives them.
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts, the model and the logic flow are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit aa672fa took 71.1 CPU-minutes and 13.8 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts and the model are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Ports
 

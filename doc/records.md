@@ -180,6 +180,8 @@ The clean-clone CI run of 2026-12-25 on commit 218583d (`.ci/run`, 59.4 CPU-minu
 | offset | 150 | 145 | 153 | 151 |
 | bufthd | 30 | 122 | 127 | 127 |
 
+The clean-clone CI run of 2026-12-26 on commit aa672fa (71.1 CPU-minutes, 13.8 minutes on 8 cores) added two command benches, each run once. The logic bench took 151 s (76 s for the RTL and 75 s for the netlist), and the flow bench 54 s of wall time and 1.0 CPU-minute, as the flow bench prints. The planted fault in the sequencer runs the logic bench once more.
+
 The function and active benches, with the sequencer as kit-cell transistors, take 1,450 of the 3,510 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone. An earlier clean-clone run of the same benches, made while two power-up simulations shared the machine, took 68.4 CPU-minutes and 14.1 minutes and gave the same figures.
 
 ## Power-up in either supply order
@@ -214,3 +216,19 @@ No case closed two switches at once, and with pd high no switch closed at all. T
 With VDD first over 100 us at ff_hot, VDD_SW follows VDD from about 0.5 V and por_n follows VDD_SW, so the power-on reset never asserts. With pd high the sequencer is held in reset by pd itself. With pd low it starts from whatever state its flip-flops powered up in. It woke correctly in this run, but that state is not defined, so this case is listed in signoff/pending. At ss_cold the same case held por_n low until VDD was fully up, and with VDDA first it stayed low for 60 ns to 130 ns after VDD_SW came up.
 
 The first run of this bench capped the step at a two-thousandth of the ramp (50 ns for the 100 us ramps) and had no guard source. It stopped with 'timestep too small' in three cases, so signoff voided it. These were VDDA first, 100 us, pd low at ff_hot (155.6 us, just after the pd latch flipped) and at ss_cold (179.9 us), and VDD first, 100 us, pd low at ss_cold (200.8 us, 0.1 us after the clock started). The failing case, run by hand from the deck that signoff wrote, passed the latch's flip with a 10 ns cap but stopped again at a clock edge at ff_hot. With the guard source that cuts the step near 0.5 ns once the clock runs, it ran through at ss_cold. The bench was then run again in full as above.
+
+## Sequencer testbench, reset test and flow
+
+The logic bench of the CI run of 2026-12-26 on commit aa672fa (`python3 -m motmux.logic`, which `make tb` runs outside signoff) ran the testbench for 16,000 clock cycles with seed 1 on the RTL and on the synthesised netlist. Both views gave the same stimulus: 159 pd pulses shorter than a clock period, 127 power-downs, 519 channel changes and 78 rst_n pulses. The switch command was timed against en 207 times, with every wake_cycles value from 0 to 15 among them, and 182 wake-ups followed a pd. There were no failures in 1,932,914 compared samples on each view. The slowest wake-up with the count of 8, from pd falling to the output within 1 mV of its input in the channel model, took 1026.5 ns. This is a figure of the behavioural model, and the wakeup row gives the transistors' figure. The reset test found no unknown or high-impedance output in 34,440 samples (rst_n, por_n and pd alone, on both views).
+
+The planted fault raises ready on the same edge as the switch command. In the same CI run's faults check it gave 143,212 failures over both views, most of them "ready with no switch closed" during the shifter's turn-on delay. The RTL before the ready register compared the decode with sel failed the same check at every channel change (Design failures, section Sequencer).
+
+The flow bench of the same CI run (`python3 -m motmux.flow`, or `make flow`) routed the netlist with 69 cell instances from the synthesis into a core of 110 um by 110 um, which came to 104 cells after the flow's buffering, fill not counted, and 0 violations after the second detailed-route pass.
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow, 1.08 V, 125 C | 8.97 | 0.304 |
+| fast, 1.32 V, -40 C | 9.60 | 0.114 |
+
+Both corners carry the SDC's 5% derate. The setup figures are set by the 10 ns bound on the asynchronous clears, and the worst clocked setup path has 48.1 ns of slack. doc/sequencer_layout.png shows the routed block, drawn by doc/sequencer_layout.py from the GDS of a run of `python3 -m motmux.flow` on the same netlist.
+
