@@ -221,7 +221,7 @@ The first run of this bench capped the step at a two-thousandth of the ramp (50 
 
 The logic bench of the CI run of 2026-12-26 on commit aa672fa (`python3 -m motmux.logic`, which `make tb` runs outside signoff) ran the testbench for 16,000 clock cycles with seed 1 on the RTL and on the synthesised netlist. Both views gave the same stimulus: 159 pd pulses shorter than a clock period, 127 power-downs, 519 channel changes and 78 rst_n pulses. The switch command was timed against en 207 times, with every wake_cycles value from 0 to 15 among them, and 182 wake-ups followed a pd. There were no failures in 1,932,914 compared samples on each view. The slowest wake-up with the count of 8, from pd falling to the output within 1 mV of its input in the channel model, took 1026.5 ns. This is a figure of the behavioural model, and the wakeup row gives the transistors' figure. The reset test found no unknown or high-impedance output in 34,440 samples (rst_n, por_n and pd alone, on both views).
 
-The planted fault raises ready on the same edge as the switch command. In the same CI run's faults check it gave 143,212 failures over both views, most of them "ready with no switch closed" during the shifter's turn-on delay. The RTL before the ready register compared the decode with sel failed the same check at every channel change (Design failures, section Sequencer).
+The planted fault raises ready on the same edge as the switch command. In the same CI run's faults check it gave 143,212 failures over both views, most of them "ready with no switch closed" during the shifter's turn-on delay. Before the ready register checked the decode against sel, the RTL failed the same check at every channel change (Design failures, section Sequencer).
 
 The flow bench of the same CI run (`python3 -m motmux.flow`, or `make flow`) routed the netlist with 69 cell instances from the synthesis into a core of 110 um by 110 um, which came to 104 cells after the flow's buffering, fill not counted, and 0 violations after the second detailed-route pass.
 
