@@ -6,9 +6,16 @@ CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
+.PHONY: all layout logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
 
 all: logic sizing
+
+# draw the buffer and the bias from the kit's PCells
+layout: build/layout/buffer.gds build/layout/bias.gds
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd output=$@ -r $<
 
 # synthesise the sequencer and type it out as kit cells
 logic: circuit/motmux_seq.sp
@@ -58,32 +65,33 @@ sweeps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# run every configuration side by side, each into its own log
 signoff:
-	signoff run signoff/motmux.toml
+	bash scripts/signoff_all.sh
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: logic cosim pytest signoff pending
+test: logic cosim layout pytest signoff pending
 
 # run the whole channel at typical and show each channel
-demo: logic
+demo: logic layout
 	signoff sim signoff/motmux.toml function --corner tt
 
 # power the whole circuit up in both supply orders, outside CI
-powerup: logic
+powerup: logic layout
 	signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2
 
 # run each block's shortest benches at the supply and passive crossings, outside CI
-crossings:
+crossings: layout
 	signoff sim bench/crossings.toml ron lshift pwrctl startup stability offset bufthd \
 		--corner ss_cold_vdda_high,ff_hot_vdda_low,ss_cold_passives_bcs,ff_hot_passives_wcs \
 		--out build/crossings
 
 # run the offset row with 300 samples at its worst corner, outside CI
 OFFSET_CORNER ?= ff_hot
-offset300:
+offset300: layout
 	signoff sim signoff/motmux.toml offset --corner $(OFFSET_CORNER) --samples 300 --out build/offset300
 
 clean:

@@ -3,14 +3,16 @@ buffer offset in unity gain
 * default input, replaced by each offset run
 .param vin=1.65
 
-* supplies and controls
-Vvdda VDDA 0 {vdd}
-Ven en 0 {vdd}
-Venb en_b 0 0
+* Ramp the supply and the input from zero with the bias disabled, then enable it.
+* From DC supplies, one extracted mismatch sample at ss_cold found an operating
+* point that drew 3 A and stopped the transient at its first step.
+Vvdda VDDA 0 pwl(0 0 1u {vdd})
+Ven en 0 pwl(0 0 1.5u 0 1.502u {vdd})
+Venb en_b 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.502u 0)
 Vpark park 0 0
 
 * input through the source resistance
-Vin src 0 {vin}
+Vin src 0 pwl(0 0 1u {vin})
 Rsrc src inp 1k
 
 * bias, buffer and load

@@ -17,10 +17,15 @@ XMNSTACK ab_p ibp VSS VSS sg13_hv_nmos w=2u l=3u ng=1 $ 5 uA out of the pmos cla
 XMNCASP cas_p ibp VSS VSS sg13_hv_nmos w=2u l=3u ng=1 $ 5 uA out of the pmos cascode bias
 
 * input pairs
-XMN1 fold_top_left inn tail_n VSS sg13_hv_nmos w=90u l=2.85u ng=20 $ geometric program W 90.30 L 2.84 (Device sizing report), set by the THD of the N-to-P step, the offset and the gm window
-XMN2 fold_top_right inp tail_n VSS sg13_hv_nmos w=90u l=2.85u ng=20 $ matched to XMN1
-XMP1 fold_bot_left inn tail_p tail_p sg13_hv_pmos w=103.4u l=1.65u ng=22 $ geometric program W 103.78 L 1.64, set by the THD of the N-to-P step at ss_cold and the offset at ff_hot
-XMP2 fold_bot_right inp tail_p tail_p sg13_hv_pmos w=103.4u l=1.65u ng=22 $ matched to XMP1
+* Each pair device is two units in an ABBA row, so every unit draws its own mismatch.
+XMN1_1 fold_top_left inn tail_n VSS sg13_hv_nmos w=45u l=2.85u ng=10 $ half of XMN1, geometric program W 90.30 L 2.84 (Device sizing report), set by the THD of the N-to-P step, the offset and the gm window
+XMN2_1 fold_top_right inp tail_n VSS sg13_hv_nmos w=45u l=2.85u ng=10 $ half of XMN2, matched to XMN1
+XMN2_2 fold_top_right inp tail_n VSS sg13_hv_nmos w=45u l=2.85u ng=10 $ half of XMN2
+XMN1_2 fold_top_left inn tail_n VSS sg13_hv_nmos w=45u l=2.85u ng=10 $ half of XMN1
+XMP1_1 fold_bot_left inn tail_p tail_p sg13_hv_pmos w=51.7u l=1.65u ng=11 $ half of XMP1, geometric program W 103.78 L 1.64, set by the THD of the N-to-P step at ss_cold and the offset at ff_hot
+XMP2_1 fold_bot_right inp tail_p tail_p sg13_hv_pmos w=51.7u l=1.65u ng=11 $ half of XMP2, matched to XMP1
+XMP2_2 fold_bot_right inp tail_p tail_p sg13_hv_pmos w=51.7u l=1.65u ng=11 $ half of XMP2
+XMP1_2 fold_bot_left inn tail_p tail_p sg13_hv_pmos w=51.7u l=1.65u ng=11 $ half of XMP1
 
 * current switch
 XRSW tail_p switch_s VSS rppd w=0.5u l=30u $ 15.6 kOhm spreads the hand-over across 0.8 V of input
@@ -38,27 +43,36 @@ XMNTAIL tail_n switch VSS VSS sg13_hv_nmos w=3.1u l=4u ng=2 $ 15 uA at full hand
 * summing sinks
 XMBREF bot_ref bot_ref bot_ref_s VSS sg13_hv_nmos w=4.32u l=1.25u ng=2 $ 0.4 of a sink at its length, so at the sinks' current density
 XRBREF bot_ref_s VSS VSS rppd w=1u l=31u $ 8.1 kOhm, 2.5 times the sinks' degeneration
-XMB1 fold_bot_left bot_ref bot_left_s VSS sg13_hv_nmos w=10.8u l=1.25u ng=4 $ 25 uA; geometric program W 10.81 L 1.25, set by its headroom at ss_cold, 2.7 V input
+XMB1_1 fold_bot_left bot_ref bot_left_s VSS sg13_hv_nmos w=5.4u l=1.25u ng=2 $ half of XMB1, which sinks 25 uA; geometric program W 10.81 L 1.25, set by its headroom at ss_cold, 2.7 V input
+XMB1_2 fold_bot_left bot_ref bot_left_s VSS sg13_hv_nmos w=5.4u l=1.25u ng=2 $ half of XMB1, in the sinks' ABBA row
 XRB1 bot_left_s VSS VSS rppd w=4u l=49.2u $ 3.2 kOhm cuts the sink's offset share; 4 um wide to match to 0.1%
-XMB2 fold_bot_right bot_ref bot_right_s VSS sg13_hv_nmos w=10.8u l=1.25u ng=4 $ matched to XMB1
+XMB2_1 fold_bot_right bot_ref bot_right_s VSS sg13_hv_nmos w=5.4u l=1.25u ng=2 $ half of XMB2, matched to XMB1
+XMB2_2 fold_bot_right bot_ref bot_right_s VSS sg13_hv_nmos w=5.4u l=1.25u ng=2 $ half of XMB2
 XRB2 bot_right_s VSS VSS rppd w=4u l=49.2u $ matched to XRB1
 
 * nmos cascodes
 XMCN1 float_n cas_n fold_bot_left VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ low Vdsat keeps gate_n free at ff_hot
 XMCN2 gate_n cas_n fold_bot_right VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ matched to XMCN1
 XMCASN cas_n cas_n cas_n_s VSS sg13_hv_nmos w=4u l=0.5u ng=2 $ replica of a cascode at its density with the whole sink current, so fold_bot sits near the resistor's drop
-XRCASN cas_n_s VSS VSS rppd w=0.5u l=125u $ 64 kOhm puts fold_bot about 0.33 V up at tt and 0.43 V at ff_hot
+* The two long cascode resistors are drawn as three straight units in series to fit the resistor row.
+XRCASN_1 cas_n_s cas_n_r1 VSS rppd w=0.5u l=41.665u $ a third of 64 kOhm, which puts fold_bot about 0.33 V up at tt and 0.43 V at ff_hot
+XRCASN_2 cas_n_r1 cas_n_r2 VSS rppd w=0.5u l=41.665u $ a third of XRCASN
+XRCASN_3 cas_n_r2 VSS VSS rppd w=0.5u l=41.665u $ a third of XRCASN
 
 * summing mirror
 XRT1 VDDA top_left_s VSS rppd w=4u l=36u $ 2.3 kOhm, 80 mV at 35 uA; 4 um wide to match to 0.1%
-XMT1 fold_top_left float_p top_left_s VDDA sg13_hv_pmos w=37.6u l=1.25u ng=8 $ geometric program W 37.63 L 1.23, set by its headroom at ff_hot, 3.3 V input
+XMT1_1 fold_top_left float_p top_left_s VDDA sg13_hv_pmos w=18.8u l=1.25u ng=4 $ half of XMT1, geometric program W 37.63 L 1.23, set by its headroom at ff_hot, 3.3 V input
+XMT1_2 fold_top_left float_p top_left_s VDDA sg13_hv_pmos w=18.8u l=1.25u ng=4 $ half of XMT1, in the mirror's ABBA row
 XRT2 VDDA top_right_s VSS rppd w=4u l=36u $ matched to XRT1
-XMT2 fold_top_right float_p top_right_s VDDA sg13_hv_pmos w=37.6u l=1.25u ng=8 $ matched to XMT1
+XMT2_1 fold_top_right float_p top_right_s VDDA sg13_hv_pmos w=18.8u l=1.25u ng=4 $ half of XMT2, matched to XMT1
+XMT2_2 fold_top_right float_p top_right_s VDDA sg13_hv_pmos w=18.8u l=1.25u ng=4 $ half of XMT2
 
 * pmos cascodes
 XMCP1 float_p cas_p fold_top_left VDDA sg13_hv_pmos w=40u l=0.5u ng=2 $ low Vdsat keeps gate_p free at ff_hot
 XMCP2 gate_p cas_p fold_top_right VDDA sg13_hv_pmos w=40u l=0.5u ng=2 $ matched to XMCP1
-XRCASP VDDA cas_p_s VSS rppd w=0.5u l=116.5u $ 60 kOhm puts fold_top about 0.33 V down at tt and 0.41 V at ff_hot
+XRCASP_1 VDDA cas_p_r1 VSS rppd w=0.5u l=38.835u $ a third of 60 kOhm, which puts fold_top about 0.33 V down at tt and 0.41 V at ff_hot
+XRCASP_2 cas_p_r1 cas_p_r2 VSS rppd w=0.5u l=38.835u $ a third of XRCASP
+XRCASP_3 cas_p_r2 cas_p_s VSS rppd w=0.5u l=38.835u $ a third of XRCASP
 XMCASP cas_p cas_p cas_p_s VDDA sg13_hv_pmos w=8u l=0.5u ng=2 $ replica of a cascode, as XMCASN
 
 * floating current source
@@ -99,14 +113,4 @@ XMOFFGN gate_n en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds XMNO off
 XMOFFABP ab_p en VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 $ pmos class-AB control gate
 XMOFFABN ab_n en_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ nmos class-AB control gate, else XMABN joins the two gate clamps
 XMOFFMIR float_p en VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 $ summing mirror gate
-* wire load estimate
-Cwire_tail_n tail_n VSS 10f $ tail line between the two halves of the common-centroid nmos pair
-Cwire_tail_p tail_p VSS 10f $ tail line of the pmos pair and the current switch
-Cwire_fold_tl fold_top_left VSS 8f $ fold node, pair drain to summing mirror and cascode
-Cwire_fold_tr fold_top_right VSS 8f $ matched to Cwire_fold_tl
-Cwire_fold_bl fold_bot_left VSS 8f $ fold node, pair drain to summing sink and cascode
-Cwire_fold_br fold_bot_right VSS 8f $ matched to Cwire_fold_bl
-Cwire_float_p float_p VSS 8f $ summing mirror gate line across both halves
-Cwire_gate_p gate_p VSS 10f $ gate line along the ten output PMOS fingers
-Cwire_gate_n gate_n VSS 6f $ gate line along the four output NMOS fingers
 .ends buffer

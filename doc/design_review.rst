@@ -115,7 +115,12 @@ covers each case, or says why there is none yet.
      - Medium
      - Once drawn, the top-level benches instantiate the extracted buffer and
        bias and label those figures as extracted.
-     - Not built yet, since the layouts are not drawn. Listed as pending.
+     - Every row of signoff/motmux.toml that simulates the buffer or the
+       bias (thd, thd_mismatch, settling, crosstalk, wakeup, pd_current,
+       active_current, offset, function_tt, function, stability, startup,
+       startup_dip, pd_pulse, pd_pulse_cells, ready_isolation) runs their
+       extracted netlists, and the stability and startup rows of
+       signoff/buffer.toml and signoff/bias.toml do too.
    * - S4
      - ready comes straight from the sequencer on VDD_SW, so it floats in
        power-down and the microcontroller's always-on input can read it high.
@@ -252,4 +257,6 @@ Review of the revised plan
        signoff simulates the extracted netlist.
      - Medium
      - A fault in a drawn block patches its layout script too.
-     - Not built yet, since no block is drawn.
+     - The bias start-up fault patches layout/bias.py and circuit/bias.sp
+       together and draws the bias again, caught by the startup row of
+       signoff/motmux.toml and signoff/bias.toml.

@@ -79,6 +79,40 @@ def test_a_device_off_the_program_fails(tmp_path, old, new):
     assert "the program gives" in errors[0]
 
 
+UNITS = ("XMN1 a inn t VSS sg13_hv_nmos w=94u l=3.05u ng=20 $ pair\n",
+         "XMN1_1 a inn t VSS sg13_hv_nmos w=47u l=3.05u ng=10 $ unit\n"
+         "XMN1_2 a inn t VSS sg13_hv_nmos w=47u l=3.05u ng=10 $ unit\n")
+
+
+def test_units_are_totalled(tmp_path):
+    print("a device split into units is compared as their sum")
+    devices = netlist.read_devices(write_netlists(tmp_path, BUFFER.replace(*UNITS)) / "buffer.sp")
+    assert netlist.total_units(devices, "XMN1") == netlist.Drawn("XMN1", 94.0, 3.05, 20)
+    rows, errors = netlist.compare(PROGRAM, tmp_path)
+    assert errors == []
+    assert len(rows) == 12
+
+
+@pytest.mark.parametrize("old, new", [("w=47u l=3.05u ng=10 $ unit\nXMN1_2", "w=47u l=3.1u ng=10 $ unit\nXMN1_2"),
+                                      ("XMN1_2 a inn t VSS sg13_hv_nmos w=47u l=3.05u ng=10",
+                                       "XMN1_2 a inn t VSS sg13_hv_nmos w=47u l=3.05u ng=5")])
+def test_unmatched_units_fail(tmp_path, old, new):
+    print("units of one device with another L or finger width are reported")
+    text = BUFFER.replace(*UNITS)
+    assert old in text
+    rows, errors = netlist.compare(PROGRAM, write_netlists(tmp_path, text.replace(old, new)))
+    assert len(errors) == 1
+    assert "XMN1_2" in errors[0]
+
+
+def test_a_unit_short_of_the_program_fails(tmp_path):
+    print("a device that lost one of its units is reported")
+    text = BUFFER.replace(*UNITS).replace(UNITS[1].splitlines()[1] + "\n", "")
+    rows, errors = netlist.compare(PROGRAM, write_netlists(tmp_path, text))
+    assert len(errors) == 1
+    assert "XMN1 (input pair NMOS) is W 47" in errors[0]
+
+
 def test_a_missing_device_fails(tmp_path):
     print("a sized device missing from its netlist is reported")
     text = "\n".join(line for line in BUFFER.splitlines() if not line.startswith("XMB2"))

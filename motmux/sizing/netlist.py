@@ -80,6 +80,28 @@ def read_devices(path):
     return devices
 
 
+def total_units(devices, instance):
+    """A device as the sum of its units (INSTANCE_1, INSTANCE_2, ...), or the instance itself.
+
+    Units must share L and the finger width. Returns None when neither is in the netlist.
+    """
+    unit_name = re.compile(re.escape(instance) + r"_[0-9]+$")
+    units = [drawn for name, drawn in sorted(devices.items()) if unit_name.match(name)]
+    whole = devices.get(instance)
+    if whole is not None and units:
+        raise NetlistError(f"{instance} appears both whole and as units")
+    if whole is not None or not units:
+        return whole
+    first = units[0]
+    for unit in units[1:]:
+        if abs(unit.l_um - first.l_um) > 1e-6:
+            raise NetlistError(f"{unit.name} has L {unit.l_um:g} um, {first.name} {first.l_um:g} um")
+        if abs(unit.w_um / unit.ng - first.w_um / first.ng) > 1e-6:
+            raise NetlistError(f"{unit.name} has another finger width than {first.name}")
+    return Drawn(instance, round(sum(unit.w_um for unit in units), 6), first.l_um,
+                 sum(unit.ng for unit in units))
+
+
 def on_grid(w_um, l_um):
     """Width, length and fingers as drawn: each finger and the length on a 0.05 um grid."""
     ng = fingers(w_um)
@@ -106,7 +128,11 @@ def compare(program, folder=None):
             netlists[block] = read_devices(netlist_path(block, folder))
         w_prog, l_prog = program[(key, width)], program[(key, length)]
         for instance in instances:
-            drawn = netlists[block].get(instance)
+            try:
+                drawn = total_units(netlists[block], instance)
+            except NetlistError as error:
+                errors.append(f"{block}: {error}")
+                continue
             if drawn is None:
                 errors.append(f"{block}: {instance} ({label}) is not in the netlist")
                 continue

@@ -74,6 +74,21 @@ The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that 
 
 The clean-clone CI run of 2026-12-26 on commit aa672fa took 71.1 CPU-minutes and 13.8 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts and the model are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
+## Drawn blocks
+
+The buffer and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1), and each script places every wire and via itself. `make layout` writes `build/layout/buffer.gds` and `build/layout/bias.gds`. Every channel and whole-circuit bench of `signoff/motmux.toml` simulates their extracted netlists, and `signoff/buffer.toml` and `signoff/bias.toml` sign off their DRC, LVS, extraction and their own rows (stability and start-up) at tt, ss_cold and ff_hot.
+
+The bias has three rows. The beta multiplier's pair is drawn as a dummy, XM2A, XM2B, XM1, XM2C, XM2D and a dummy, with XR1's four series bars directly below it. The mirror NMOS and the start-up devices form a second NMOS row, and the PMOS mirrors and clamps a row in one NWell. A ptap ring surrounds the NMOS group and an ntap ring the PMOS group.
+
+The buffer has six rows. From the bottom they hold the NMOS input pair (dummy, XMN1_1, XMN2_1, XMN2_2, XMN1_2, dummy), the summing sinks in the same ABBA order with dummies beside the other NMOS, the resistors (XRB1 and XRB2, and XRT1 and XRT2, each pair between dummies), the summing mirror in ABBA with dummies beside the PMOS on VDDA, the PMOS input pair in ABBA with dummies in its own tail_p well beside the current switch in its own well, and the two Miller capacitors side by side with the output NMOS. Every group has its own ring. Inside each device the wiring is on Metal1 and Metal2. Metal3 stubs run to one Metal4 track per net in each channel between the rows, and Metal3 risers in the side margins join the channels. The two halves of a matched pair get tracks of equal length and risers side by side. The input pairs, the summing sinks and the summing mirror are two units a side in the schematic too, each its own instance, so that every unit takes its own mismatch draw.
+
+`layout/rules.py` measures two of the kit's rules on each drawn GDS, besides the kit's DRC deck that signoff runs. LU.b requires every part of an N+ active area in the substrate (outside NWell and PWell.block) to lie within 20 um of a substrate tie, which is P+ active in the substrate. The spacing rules ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um, where the wide part runs beside the other edge for more than 1 um. They ask for 0.6 um on Metal1 to Metal5 where the width and the run both exceed 10 um, and 5 um on TopMetal2 beside a line wider than 5 um over more than 50 um. The script runs as the rules bench of `signoff/motmux.toml`, which holds each rule on each block to no violation. Note that it is stricter than the kit's deck in two places. The deck's LU.b flags an N+ area only when no tie is within 20 um of its nearest part, and its wide-metal rules miss two wide lines that face each other.
+
+| Picture | Generator |
+|---|---|
+| `doc/buffer_layout.png`, `doc/bias_layout.png` | `doc/layout_png.py` from `build/layout/*.gds` |
+| `doc/sequencer_layout.png` | `doc/sequencer_layout.py` from the flow's GDS |
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -90,11 +105,11 @@ The clean-clone CI run of 2026-12-26 on commit aa672fa took 71.1 CPU-minutes and
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and the klayout package, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 ```
 make demo    # the whole channel at typical, each channel's error against its input
-make test    # logic netlist, Python tests, signoff on every configuration, the pending list
+make test    # logic netlist, layouts, Python tests, signoff on every configuration side by side, the pending list
 ```
 
 Three longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, and `make powerup` ramps the supplies in both orders.
@@ -106,6 +121,7 @@ Three longer runs are kept outside CI, and their results are in Recorded runs. `
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the top level `motmux.sp` and the generated sequencer netlist |
+| layout/ | the buffer's and the bias's layout scripts and the rule script |
 | rtl/ | the sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD configuration and constraints |

@@ -54,3 +54,11 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 ## Sequencer
 
 **ready stayed high through a channel change.** The sequencer's testbench failed its first run with "ready with no switch closed" at every channel change. On the edge that registers a new sel, the old switch opens within 5 ns while the new one closes only after its shifter's turn-on delay of 15 to 40 ns, and ready stayed high through that gap. The ready register now also requires that the registered decode already selects the new sel (`sw[sel]`), so ready drops for the one clock cycle in which the switch changes. This costs seven cells. The settling bench's ready line follows the same cycle.
+
+## Drawn buffer and bias
+
+**The guard rings failed M1.b at their corners.** The ptap1 and ntap1 PCells' own Metal1 left notches where two ring bars meet. Both blocks now cover each ring wholly in Metal1.
+
+**The buffer's wiring came to 1747 fF.** With a track pitch of 0.6 um in the channels between the rows, the extraction gave 1747 fF of wiring in all. A pitch of 1.0 um brought it to 1407 fF at the cost of area. The input lines (inp and inn, about 150 fF each) and the fold and gate nodes (60 to 77 fF) are far above the 6 to 10 fF that the schematic's wire-load estimate had carried.
+
+**thd_mismatch missed at 30 seeds on the schematic after the bias was split.** Drawing XM2 as four units and XR1 as four bars gave each unit its own mismatch draw and added 210 Ohm of bar ends, which lowers the bias current by about 1.4%. The schematic buffer and bias then gave -61.55 dBc at ss_cold over 30 seeds (limit -62), and -64.1 dBc over 100 seeds, whose first 30 are those of the 30-seed run. The row is judged on the extracted buffer and bias, where it gave -64.7 dBc at ss_cold over 30 seeds. The row has about 2 dB of margin, which is of the order of the 30-seed estimate's own spread.
