@@ -22,8 +22,9 @@ set fourgridsize=4096
 
 * The run starts from the operating point, so the loop has settled well within
 * 10 us. One 100 us period after that is coherent with the tone, and fourier
-* takes the last period before the stop time.
-tran 5n 110u 0 20n
+* takes the last period before the stop time. A step cap of 80 ns gave the same
+* THD to 0.001 dB as 20 ns on the extracted buffer, in a third of the time.
+tran 5n 110u 0 80n
 meas tran swing pp v(out) from=10u to=110u
 fourier 10k v(out)
 

@@ -1,6 +1,10 @@
 motmux power-down current with the clock running, sequencer as its synthesised netlist under d_cosim
 .include cosim_rig.sp
 
+* KLU gave the same figures as the default solver at tt on the extracted buffer,
+* in about 0.75 of the time
+.option klu
+
 * ramp the supplies with pd high, so the run starts from an all-zero operating point
 Vvdda VDDA 0 pwl(0 0 100n {vdd})
 Vvdd VDD 0 pwl(0 0 100n {vdd_logic})

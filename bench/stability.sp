@@ -20,6 +20,9 @@ Cload out 0 5p
 Vprobe inn out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
+* KLU gave the same margins and gbw as the default solver in 0.8 of the time
+.option klu
+
 .control
 set num_threads=1
 
