@@ -15,34 +15,43 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 on commit aa672fa (`.ci/run` on a clean clone with the shared lock beside it, which calls `signoff run signoff/motmux.toml`). The analog figures come from the schematic, with each block's estimated wire loads, since no block is drawn yet. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 3012162, in which the buffer and the bias run as their extracted layouts in every bench. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
-| Row | Limit | Result | Worst at |
+| Row | Limit | Schematic | Extracted | View | Worst at |
+|---|---|---|---|---|---|
+| THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -83.8 dBc | -83.8 dBc | channel | ff_hot |
+| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | -64.7 dBc | extracted | ss_cold |
+| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | 680 ns | channel | ss_cold |
+| Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | -84.3 dB | channel | ss_cold |
+| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | 1595 ns | channel | ss_cold |
+| Power-down current, clock running | 200 nA | 33.7 nA | 38.4 nA | channel | ff_hot |
+| Active current | 500 uA | 221 uA | 219 uA | channel | tt only |
+| Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | 6.27 mV | extracted | ff_hot, 2.7 V |
+| Channels within 9 mV of their input, whole circuit with its logic | 8 | 8 | 8 | channel | every corner |
+| Phase margin in unity gain with 5 pF, worst of 49 to 61 input levels | 60 deg | 70.6 deg | 70.7 deg | extracted | ff_hot |
+| Bias start-up after power-down release | 500 ns | 87 ns | 102 ns | extracted | ss_cold |
+| Bias recovery after a VDDA dip to 2.4 V while enabled | 500 ns | 22 ns | 40 ns | extracted | tt |
+| A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | restart | channel | every corner |
+| A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | restart | channel | tt only |
+| ready low through power-down | low | low | low | channel | every corner |
+| Sequencer testbench failures, RTL and netlist | 0 | 0 | 0 | logic | |
+| Unknown outputs after reset, RTL and netlist | 0 | 0 | 0 | logic | |
+| Setup slack of the routed sequencer, 5% derate | 0 ns | 8.97 ns | 8.97 ns | routed | slow |
+| Hold slack of the routed sequencer, 5% derate | 0 ns | 0.114 ns | 0.114 ns | routed | fast |
+| Detailed-route violations of the sequencer | 0 | 0 | 0 | routed | |
+
+The drawn blocks add these figures, from the same extracted run.
+
+| Block | Area | Extracted wiring | Wire load in the schematic before |
 |---|---|---|---|
-| THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -83.8 dBc | ff_hot |
-| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | ss_cold |
-| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | ss_cold |
-| Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | ss_cold |
-| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | ss_cold |
-| Power-down current, clock running | 200 nA | 33.7 nA | ff_hot |
-| Active current | 500 uA | 221 uA | tt only |
-| Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | ff_hot, 2.7 V |
-| Channels within 9 mV of their input, whole circuit with its logic | 8 | 8 | every corner |
-| Phase margin in unity gain with 5 pF, worst of 49 to 61 input levels | 60 deg | 70.6 deg | ff_hot |
-| Bias start-up after power-down release | 500 ns | 87 ns | ss_cold |
-| Bias recovery after a VDDA dip to 2.4 V while enabled | 500 ns | 22 ns | tt |
-| A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | every corner |
-| A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | tt only |
-| ready low through power-down | low | low | every corner |
-| Sequencer testbench failures, RTL and netlist | 0 | 0 | |
-| Unknown outputs after reset, RTL and netlist | 0 | 0 | |
-| Setup slack of the routed sequencer, 5% derate | 0 ns | 8.97 ns | slow |
-| Hold slack of the routed sequencer, 5% derate | 0 ns | 0.114 ns | fast |
-| Detailed-route violations of the sequencer | 0 | 0 | |
+| buffer | 49,787 um2 | 1,407 fF | 76 fF |
+| bias | 1,511 um2 | 98 fF | 10 fF |
+
+The rules bench finds no violation of LU.b or of the wide-metal spacing rules on either block. `signoff/buffer.toml` and `signoff/bias.toml` end in SIGNOFF PASS, with their stability row at 72.8, 73.5 and 70.7 deg and their start-up row at 98.4, 102.0 and 94.3 ns (tt, ss_cold, ff_hot).
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-The Verilog-A model and its agreement row and the drawn buffer and bias are not built yet. CI prints them from `signoff/pending`, so the run ends in SIGNOFF OPEN.
+The Verilog-A model and its agreement row are not built yet. CI prints them from `signoff/pending`, so the run of `signoff/motmux.toml` ends in SIGNOFF OPEN.
 
 ### How the benches run the sequencer
 
@@ -72,7 +81,7 @@ The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that 
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-26 on commit aa672fa took 71.1 CPU-minutes and 13.8 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the layouts and the model are added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit 3012162 took 113.9 CPU-minutes and 20.3 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The extracted buffer more than triples the devices that its benches evaluate. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the model is added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Drawn blocks
 

@@ -164,25 +164,29 @@ The 30-sample row at ff_hot gave 7.63 mV at 2.7 V in the CI run on commit 218583
 
 ## Bench times
 
-The clean-clone CI run of 2026-12-25 on commit 218583d (`.ci/run`, 59.4 CPU-minutes, 10.2 minutes on 8 cores, nothing else running) ran each bench once at each corner, one ngspice process on one core per run. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. With eight processes on eight cores they are close to each run's CPU time. The startup bench's second run under the planted fault is not included.
+The clean-clone CI run of 2026-12-26 on commit 3012162 (`.ci/run`, 113.9 CPU-minutes, 20.3 minutes on 8 cores, nothing else running) ran the three configurations side by side, each bench once at each corner, one ngspice process on one core per run. The buffer and the bias ran as their extracted layouts. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. Up to three configurations started runs at once on the eight cores, so the table sums to 118 minutes, a little more than the run's 113.9 CPU-minutes. The runs under the planted faults are not included.
 
-| Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
-|---|---|---|---|---|
-| function | 1 | 365 | 353 | 359 |
-| active | 1 | 370 | not run | not run |
-| wake | 1 | 188 | 227 | 181 |
-| pd | 1 | 103 | 118 | 99 |
-| thd | 1 | 29 | 32 | 28 |
-| xtalk | 1 | 26 | 26 | 26 |
-| settle | 1 | 22 | 23 | 21 |
-| stability | 1 | 29 | 25 | 29 |
-| startup | 1 | 2 | 2 | 2 |
-| offset | 150 | 145 | 153 | 151 |
-| bufthd | 30 | 122 | 127 | 127 |
+| Configuration | Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|---|---|
+| motmux | function | 1 | 544 | 528 | 529 |
+| motmux | active | 1 | 539 | not run | not run |
+| motmux | wake | 1 | 320 | 311 | 304 |
+| motmux | pd | 1 | 180 | 165 | 168 |
+| motmux | thd | 1 | 95 | 85 | 92 |
+| motmux | xtalk | 1 | 68 | 77 | 64 |
+| motmux | settle | 1 | 60 | 65 | 75 |
+| motmux | stability | 1 | 87 | 92 | 96 |
+| motmux | startup | 1 | 3 | 3 | 3 |
+| motmux | offset | 150 | 453 | 441 | 392 |
+| motmux | bufthd | 30 | 174 | 187 | 176 |
+| motmux | logic | 1 | 142 | | |
+| motmux | flow | 1 | 51 | | |
+| buffer | stability | 1 | 164 | 169 | 170 |
+| bias | startup | 1 | 7 | 6 | 7 |
 
-The clean-clone CI run of 2026-12-26 on commit aa672fa (71.1 CPU-minutes, 13.8 minutes on 8 cores) added two command benches, each run once. The logic bench took 151 s (76 s for the RTL and 75 s for the netlist), and the flow bench 54 s of wall time and 1.0 CPU-minute, as the flow bench prints. The planted fault in the sequencer runs the logic bench once more.
+The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
 
-The function and active benches, with the sequencer as kit-cell transistors, take 1,450 of the 3,510 seconds. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone. An earlier clean-clone run of the same benches, made while two power-up simulations shared the machine, took 68.4 CPU-minutes and 14.1 minutes and gave the same figures.
+Before the blocks were drawn, the clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes, with function at about 360 s a corner and wake at 180 to 227 s. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
 
 ## Power-up in either supply order
 
@@ -231,4 +235,38 @@ The flow bench of the same CI run (`python3 -m motmux.flow`, or `make flow`) rou
 | fast, 1.32 V, -40 C | 9.60 | 0.114 |
 
 Both corners carry the SDC's 5% derate. The setup figures are set by the 10 ns bound on the asynchronous clears, and the worst clocked setup path has 48.1 ns of slack. doc/sequencer_layout.png shows the routed block, drawn by doc/sequencer_layout.py from the GDS of a run of `python3 -m motmux.flow` on the same netlist.
+
+
+## Bench cost on the extracted buffer
+
+The first clean-clone CI run with the drawn buffer and bias (commit 373d3d9) took 145.2 CPU-minutes and 22.1 minutes on 8 cores, against the budget of 120 CPU-minutes. Magic's netlist of the buffer holds 185 MOS devices, 545 capacitors and 19 resistor bars, against the schematic's 54 MOS instances with 173 fingers in all. Each finger comes out as a device of its own, and the dummies stay in, so every bench that contains the buffer evaluates more than three times as many devices. Each deck of that run was copied with its `.spiceinit` and rerun by hand with ngspice at tt unless named otherwise, seven at a time on the 8 cores. The CPU time of one run was 18.9 s for bufthd, 3.8 s for offset, 112 s for stability, 325 s for wake and 171 s for pd.
+
+The following changes were then compared on those copies, and each was taken because its figures did not move.
+
+| Bench | Change | Before | After |
+|---|---|---|---|
+| bufthd | step cap 20 ns to 80 ns | -68.2251 dBc (ss_cold sample 22, the worst), -83.0266 dBc (tt sample 1) | -68.2253 dBc, -83.0269 dBc |
+| offset | 10 us to 5 us, averaged over the last 2 us | 3.3634, -0.253, -1.427 mV (ff_hot 0.3 V sample 9, ss_cold 2.7 V sample 5, tt 1.65 V sample 3) | 3.3635, -0.253, -1.427 mV |
+| stability | KLU | 72.7888 deg, gbw 7.31 to 7.79 MHz | the same to the last digit printed |
+| wake | KLU | wake_ns 1332.72 | 1332.70 |
+| pd | KLU | ipd_na 21.9417 | 21.9416 |
+
+With the 80 ns cap a bufthd run took 6.4 to 6.7 s, and with KLU the wake run took 245 s and the pd run 126 s, measured with fewer runs beside them.
+
+The offset bench now ramps its supply and input from zero with the bias disabled and enables it at 1.5 us. From DC supplies, one extracted mismatch sample (ss_cold, 1.65 V, sample 26) found an operating point that drew 3 A from VDDA, and its transient stopped at the first step.
+
+## Drawn buffer and bias
+
+The clean-clone CI run of 2026-12-26 on commit 3012162 signed off both drawn blocks. `signoff run signoff/buffer.toml` and `signoff run signoff/bias.toml` passed the kit's DRC deck, LVS and extraction, and each ended in SIGNOFF PASS.
+
+| Figure (extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Buffer phase margin, worst of 49 to 61 levels (deg) | 72.79 | 73.50 | 70.70 |
+| Bias start-up (ns) | 98.37 | 102.01 | 94.35 |
+
+The bias start-up on its schematic, with XR1 as four bars and without wire loads, took 81.2, 86.8 and 71.3 ns (`signoff sim signoff/bias.toml startup --schematic --corner tt,ss_cold,ff_hot`). The extracted bias has 98 fF of wiring against the 10 fF that its schematic carried.
+
+The rules bench of `signoff/motmux.toml` (`python3 layout/rules.py build/layout/buffer.gds build/layout/bias.gds`) found no violation of any of its twelve rules on either block. On an earlier GDS of each block, measured by hand with the same distance code, the farthest N+ area from a tie lay 7.03 um away in the buffer and 13.18 um in the bias. On small test layouts the script is stricter than the deck in two places. The deck's LU.b flags an N+ area only when no tie is within 20 um of its nearest part, so an area whose far edge lies 20.5 um away passes there. Its wide-metal checks miss two wide lines that face each other (Metal1 0.31 um and 0.31 um at 0.21 um, Metal3 0.4 um and 0.4 um at 0.23 um).
+
+The faults check of the same run caught all three planted faults. Without the ptap ring of the output NMOS group, the rules bench counted 2 LU.b violations (XMNO's N+ lies 101 to 105 um from the nearest tie). With XM10's gate on ngate in both the layout and the schematic, the bias never started and the start-up row read 1998.8 ns at every corner.
 
