@@ -52,7 +52,7 @@ flow: build/logic/motmux_seq.json
 
 # draw the routed sequencer into doc/sequencer_layout.png
 sequencer_layout: flow
-	$(PYTHON_EXE) doc/sequencer_layout.py
+	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/motmux_seq/base/6_final.gds doc/sequencer_layout.png
 
 # fit the device models and size from the committed sweeps
 sizing:

@@ -259,4 +259,4 @@ Review of the revised plan
      - A fault in a drawn block patches its layout script too.
      - The bias start-up fault patches layout/bias.py and circuit/bias.sp
        together and draws the bias again, caught by the startup row of
-       signoff/motmux.toml and signoff/bias.toml.
+       signoff/bias.toml.

@@ -1,4 +1,4 @@
-# Generates the layout pictures in doc/ from a drawn block's GDS.
+# Generates the layout pictures in doc/ from a GDS: the drawn blocks' and the routed sequencer's.
 # Run it with $PYTHON_EXE, which has the klayout module: $PYTHON_EXE doc/layout_png.py GDS PNG
 
 import os

@@ -266,24 +266,25 @@ def pmos(name, w, l, ng, drain, gate, source):
     return Mos(name, "p", w, l, ng, drain, gate, source)
 
 
+def abba(kind, w, l, ng, a, b, dummy_w, dummy_ng, rail):
+    """Two units each of devices a and b (name, drain, gate, source) in ABBA, a dummy at each end."""
+    def unit(device, number):
+        name, drain, gate, source = device
+        return Mos(f"{name}_{number}", kind, w, l, ng, drain, gate, source)
+    return [dummy(kind, dummy_w, l, dummy_ng, rail), unit(a, 1), unit(b, 1), unit(b, 2), unit(a, 2),
+            dummy(kind, dummy_w, l, dummy_ng, rail)]
+
+
 # place the NMOS input pair in ABBA between dummies
 pair_n = Row("up", Group([
-    dummy("n", 9, 2.85, 2, "VSS"),
-    nmos("XMN1_1", 45, 2.85, 10, "fold_top_left", "inn", "tail_n"),
-    nmos("XMN2_1", 45, 2.85, 10, "fold_top_right", "inp", "tail_n"),
-    nmos("XMN2_2", 45, 2.85, 10, "fold_top_right", "inp", "tail_n"),
-    nmos("XMN1_2", 45, 2.85, 10, "fold_top_left", "inn", "tail_n"),
-    dummy("n", 9, 2.85, 2, "VSS"),
+    *abba("n", 45, 2.85, 10, ("XMN1", "fold_top_left", "inn", "tail_n"),
+          ("XMN2", "fold_top_right", "inp", "tail_n"), 9, 2, "VSS"),
 ], "ptap", "VSS"))
 
 # place the summing sinks in ABBA, then the other NMOS
 sinks_n = Row("up", Group([
-    dummy("n", 2.7, 1.25, 1, "VSS"),
-    nmos("XMB1_1", 5.4, 1.25, 2, "fold_bot_left", "bot_ref", "bot_left_s"),
-    nmos("XMB2_1", 5.4, 1.25, 2, "fold_bot_right", "bot_ref", "bot_right_s"),
-    nmos("XMB2_2", 5.4, 1.25, 2, "fold_bot_right", "bot_ref", "bot_right_s"),
-    nmos("XMB1_2", 5.4, 1.25, 2, "fold_bot_left", "bot_ref", "bot_left_s"),
-    dummy("n", 2.7, 1.25, 1, "VSS"),
+    *abba("n", 5.4, 1.25, 2, ("XMB1", "fold_bot_left", "bot_ref", "bot_left_s"),
+          ("XMB2", "fold_bot_right", "bot_ref", "bot_right_s"), 2.7, 1, "VSS"),
     nmos("XMBREF", 4.32, 1.25, 2, "bot_ref", "bot_ref", "bot_ref_s"),
     nmos("XMCN1", 20, 0.5, 2, "float_n", "cas_n", "fold_bot_left"),
     nmos("XMCN2", 20, 0.5, 2, "gate_n", "cas_n", "fold_bot_right"),
@@ -328,12 +329,8 @@ resistors = Row("up", Group([
 
 # place the summing mirror in ABBA, then the other PMOS on VDDA
 mirror_p = Row("down", Group([
-    dummy("p", 4.7, 1.25, 1, "VDDA"),
-    pmos("XMT1_1", 18.8, 1.25, 4, "fold_top_left", "float_p", "top_left_s"),
-    pmos("XMT2_1", 18.8, 1.25, 4, "fold_top_right", "float_p", "top_right_s"),
-    pmos("XMT2_2", 18.8, 1.25, 4, "fold_top_right", "float_p", "top_right_s"),
-    pmos("XMT1_2", 18.8, 1.25, 4, "fold_top_left", "float_p", "top_left_s"),
-    dummy("p", 4.7, 1.25, 1, "VDDA"),
+    *abba("p", 18.8, 1.25, 4, ("XMT1", "fold_top_left", "float_p", "top_left_s"),
+          ("XMT2", "fold_top_right", "float_p", "top_right_s"), 4.7, 1, "VDDA"),
     pmos("XMCP1", 40, 0.5, 2, "float_p", "cas_p", "fold_top_left"),
     pmos("XMCP2", 40, 0.5, 2, "gate_p", "cas_p", "fold_top_right"),
     pmos("XMCASP", 8, 0.5, 2, "cas_p", "cas_p", "cas_p_s"),
@@ -356,12 +353,8 @@ mirror_p = Row("down", Group([
 
 # place the PMOS input pair in its own well, and the current switch in another
 pair_p = Row("down", Group([
-    dummy("p", 9.4, 1.65, 2, "tail_p"),
-    pmos("XMP1_1", 51.7, 1.65, 11, "fold_bot_left", "inn", "tail_p"),
-    pmos("XMP2_1", 51.7, 1.65, 11, "fold_bot_right", "inp", "tail_p"),
-    pmos("XMP2_2", 51.7, 1.65, 11, "fold_bot_right", "inp", "tail_p"),
-    pmos("XMP1_2", 51.7, 1.65, 11, "fold_bot_left", "inn", "tail_p"),
-    dummy("p", 9.4, 1.65, 2, "tail_p"),
+    *abba("p", 51.7, 1.65, 11, ("XMP1", "fold_bot_left", "inn", "tail_p"),
+          ("XMP2", "fold_bot_right", "inp", "tail_p"), 9.4, 2, "tail_p"),
 ], "ntap", "tail_p"), Group([
     pmos("XMSW", 10, 1, 1, "switch", "switch_ref", "switch_s"),
 ], "ntap", "switch_s"))

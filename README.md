@@ -77,7 +77,7 @@ Every 0.5 ns the testbench checks the following, and counts each failing check a
 
 The reset test (`tb/motmux_seq_reset_tb.sv`) starts with every reset input unknown, asserts rst_n, por_n or pd alone, and over 2,000 cycles of random stimulus counts every output bit that is unknown or high-impedance, twice in each clock cycle. It runs for each reset on both views.
 
-The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release. In the CI run the worst setup path is that bound, from por_n (8.97 ns of slack), and the worst clocked path, from wake_cycles1, has 48.1 ns, as the finish stage's report gives them.
+The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release. In the clean-clone CI runs of commits aa672fa and 3012162 the worst setup path of the routed sequencer is that bound, from por_n (8.97 ns of slack), and the worst clocked path, from wake_cycles1, has 48.1 ns, as the finish stage's report gives them.
 
 ### CI's cost
 
@@ -96,7 +96,7 @@ The buffer has six rows. From the bottom they hold the NMOS input pair (dummy, X
 | Picture | Generator |
 |---|---|
 | `doc/buffer_layout.png`, `doc/bias_layout.png` | `doc/layout_png.py` from `build/layout/*.gds` |
-| `doc/sequencer_layout.png` | `doc/sequencer_layout.py` from the flow's GDS |
+| `doc/sequencer_layout.png` | `doc/layout_png.py` from the flow's GDS (`make sequencer_layout`) |
 
 ## Ports
 

@@ -234,7 +234,7 @@ The flow bench of the same CI run (`python3 -m motmux.flow`, or `make flow`) rou
 | slow, 1.08 V, 125 C | 8.97 | 0.304 |
 | fast, 1.32 V, -40 C | 9.60 | 0.114 |
 
-Both corners carry the SDC's 5% derate. The setup figures are set by the 10 ns bound on the asynchronous clears, and the worst clocked setup path has 48.1 ns of slack. doc/sequencer_layout.png shows the routed block, drawn by doc/sequencer_layout.py from the GDS of a run of `python3 -m motmux.flow` on the same netlist.
+Both corners carry the SDC's 5% derate. The setup figures are set by the 10 ns bound on the asynchronous clears, and the worst clocked setup path has 48.1 ns of slack. doc/sequencer_layout.png shows the routed block, drawn by doc/layout_png.py from the GDS of the flow bench in the clean-clone CI run of commit 3012162, which routed the same netlist.
 
 
 ## Bench cost on the extracted buffer
