@@ -15,7 +15,7 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 3012162, in which the buffer and the bias run as their extracted layouts in every bench. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit f1f3621 (commit 3012162 gave the same figures), in which the buffer and the bias run as their extracted layouts in every bench. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Schematic | Extracted | View | Worst at |
 |---|---|---|---|---|---|
@@ -77,11 +77,11 @@ Every 0.5 ns the testbench checks the following, and counts each failing check a
 
 The reset test (`tb/motmux_seq_reset_tb.sv`) starts with every reset input unknown, asserts rst_n, por_n or pd alone, and over 2,000 cycles of random stimulus counts every output bit that is unknown or high-impedance, twice in each clock cycle. It runs for each reset on both views.
 
-The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release. In the clean-clone CI runs of commits aa672fa and 3012162 the worst setup path of the routed sequencer is that bound, from por_n (8.97 ns of slack), and the worst clocked path, from wake_cycles1, has 48.1 ns, as the finish stage's report gives them.
+The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that ngspice simulates through SYNTH_NETLIST_FILES, so both come from one synthesis. It times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, and reads each corner's worst slack from the finish stage and the violations from detailed routing. rst_n, por_n and pd reach only the registers' asynchronous clears. The SDC bounds them at 10 ns in place of a recovery check, because every register but the first synchroniser stage reloads its reset value for two edges after a release. In the clean-clone CI runs of commits aa672fa, 3012162 and f1f3621 the worst setup path of the routed sequencer is that bound, from por_n (8.97 ns of slack), and the worst clocked path, from wake_cycles1, has 48.1 ns, as the finish stage's report gives them.
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-26 on commit 3012162 took 113.9 CPU-minutes and 20.3 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The extracted buffer more than triples the devices that its benches evaluate. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the model is added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit f1f3621 took 110.6 CPU-minutes and 20.0 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The run before it, on commit 3012162, took 113.9 CPU-minutes and 20.3 minutes. The extracted buffer more than triples the devices that its benches evaluate. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the model is added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Drawn blocks
 

@@ -257,7 +257,7 @@ The offset bench now ramps its supply and input from zero with the bias disabled
 
 ## Drawn buffer and bias
 
-The clean-clone CI run of 2026-12-26 on commit 3012162 signed off both drawn blocks. `signoff run signoff/buffer.toml` and `signoff run signoff/bias.toml` passed the kit's DRC deck, LVS and extraction, and each ended in SIGNOFF PASS.
+The clean-clone CI runs of 2026-12-26 on commits 3012162 and f1f3621 signed off both drawn blocks with the same figures. `signoff run signoff/buffer.toml` and `signoff run signoff/bias.toml` passed the kit's DRC deck, LVS and extraction, and each ended in SIGNOFF PASS.
 
 | Figure (extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -268,5 +268,5 @@ The bias start-up on its schematic, with XR1 as four bars and without wire loads
 
 The rules bench of `signoff/motmux.toml` (`python3 layout/rules.py build/layout/buffer.gds build/layout/bias.gds`) found no violation of any of its twelve rules on either block. On an earlier GDS of each block, measured by hand with the same distance code, the farthest N+ area from a tie lay 7.03 um away in the buffer and 13.18 um in the bias. On small test layouts the script is stricter than the deck in two places. The deck's LU.b flags an N+ area only when no tie is within 20 um of its nearest part, so an area whose far edge lies 20.5 um away passes there. Its wide-metal checks miss two wide lines that face each other (Metal1 0.31 um and 0.31 um at 0.21 um, Metal3 0.4 um and 0.4 um at 0.23 um).
 
-The faults check of the same run caught all three planted faults. Without the ptap ring of the output NMOS group, the rules bench counted 2 LU.b violations (XMNO's N+ lies 101 to 105 um from the nearest tie). With XM10's gate on ngate in both the layout and the schematic, the bias never started and the start-up row read 1998.8 ns at every corner.
+The faults checks of the run on commit f1f3621 caught all three planted faults. Without the ptap ring of the output NMOS group, the rules bench of `signoff/motmux.toml` counted 2 LU.b violations (XMNO's N+ lies 101 to 105 um from the nearest tie). With XM10's gate on ngate in both the layout and the schematic, the bias of `signoff/bias.toml` never started and the start-up row read 1998.8 ns at every corner. The run on commit 3012162 also planted the bias fault in `signoff/motmux.toml`, with the same figure; that entry was then dropped, because it repeated the one in the bias's own configuration.
 
