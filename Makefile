@@ -1,14 +1,15 @@
 # motmux build and test
 
 PYTHON ?= python3
+PLOT_PYTHON ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all layout logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
+.PHONY: all model spectra layout logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
 
-all: logic sizing
+all: logic sizing model
 
 # draw the buffer and the bias from the kit's PCells
 layout: build/layout/buffer.gds build/layout/bias.gds
@@ -16,6 +17,18 @@ layout: build/layout/buffer.gds build/layout/bias.gds
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd output=$@ -r $<
+
+# compile the channel model for ngspice
+model: build/model/motmux.osdi
+
+build/model/motmux.osdi: model/motmux.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# run the model's long spectra at each corner and plot them (PLOT_PYTHON needs matplotlib)
+spectra: model
+	$(PYTHON) -m motmux.spectra
+	$(PLOT_PYTHON) doc/spectra_png.py build/spectra/spectra.json doc
 
 # synthesise the sequencer and type it out as kit cells
 logic: circuit/motmux_seq.sp
@@ -73,7 +86,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: logic cosim layout pytest signoff pending
+test: logic cosim layout model pytest signoff pending
 
 # run the whole channel at typical and show each channel
 demo: logic layout

@@ -97,6 +97,40 @@ The buffer has six rows. From the bottom they hold the NMOS input pair (dummy, X
 |---|---|
 | `doc/buffer_layout.png`, `doc/bias_layout.png` | `doc/layout_png.py` from `build/layout/*.gds` |
 | `doc/sequencer_layout.png` | `doc/layout_png.py` from the flow's GDS (`make sequencer_layout`) |
+| `doc/model_thd.png`, `doc/model_spectrum.png` | `doc/spectra_png.py` from the model's long spectra (`make spectra`) |
+
+## Channel model
+
+`model/motmux.va` models one selected channel in Verilog-A, and `make model` compiles it with OpenVAF into `build/model/motmux.osdi`. It follows the signal path:
+- The source drives padprot's series resistance and the switch's on-resistance, which is a polynomial in the mean of the switch's two terminal voltages. A tanh of the control voltage on port on opens and closes the path.
+- The mux node holds a capacitance that is a polynomial in its voltage, and its charge is that polynomial's integral.
+- The buffer aims at the mux voltage plus the offset, the gain error and a DC error polynomial of powers 2 to 8.
+- The output follows that target through a first-order loop whose bandwidth is a polynomial of degree 10 in the mux voltage. A tanh limits the loop's rate to the rising or the falling slew rate, because OpenVAF has no slew or transition filter.
+
+Outside 0.3 V to VDDA-0.3 V each polynomial goes on along its tangent at the edge, so the model stays finite there but was not fitted there. Every parameter is an instance parameter, set on the instance line.
+
+The model bench (`python3 -m motmux.model`, bench model of `signoff/motmux.toml`) fits the parameters at each corner from that corner's simulation of the blocks and carries nothing from one run to the next. It simulates the selected channel with the other seven channels off, and prints which view of each block it ran. padprot and the tgate are schematics, and the buffer and the bias are extracted.
+
+| Run | What the bench takes from it |
+|---|---|
+| DC sweep of the input from 0.3 V to VDDA-0.3 V in 25 mV steps | the buffer's DC error (degree 8), padprot's resistance (mean) and the switch's on-resistance (degree 6), the last two from a copy of the path that carries 10 uA |
+| AC at 21 input levels, 1 kHz to 1 MHz | the mux node's capacitance (degree 4) from the input's pole, and the loop bandwidth (degree 10) from out against mux, each from a one-pole fit |
+| Step from 0.3 V to VDDA-0.3 V and back | the rising and falling slew rates, between 30% and 70% of the step |
+| THD stimulus (10 kHz, 2.4 Vpp at mid-supply, 1 kOhm, 5 pF) on the transistors and on the fitted model | harmonics 2 to 9 over the last of ten periods of settling and one of measurement |
+
+It prints model.thd_delta_db, the magnitude of the difference between the two THD figures, which the specification's model_agreement row holds within 3 dB. The rows below hold the fitted parameters to ranges set by the settling and crosstalk budgets of the architecture.
+
+| Row | Fitted parameter | Range | Reason |
+|---|---|---|---|
+| model_ron_mid | switch on-resistance at mid-supply | at most 300 Ohm | The crosstalk budget takes the selected path at 1 kOhm, 500 Ohm and 300 Ohm at mid-supply. |
+| model_ron_max | switch on-resistance, worst over the input range | at most 340 Ohm | The switch is sized for 340 Ohm, and the settling budget's input RC takes the path at 1.8 kOhm. |
+| model_bandwidth | loop bandwidth, lowest over the input range | at least 5.9 MHz | Settling to 1 mV of a 2.4 V step takes 7.8 time constants, which must fit in the 210 ns that the 1 us limit leaves after 40 ns of logic and 750 ns of slew. |
+| model_slew_rise, model_slew_fall | slew rate between 30% and 70% of the step | at least 3.2 V/us | A 2.4 V step must slew within the 750 ns of the settling budget. |
+| model_offset | systematic offset at mid-supply | -1 mV to 1 mV | A ninth of the 9 mV offset limit, which leaves the rest to mismatch. |
+
+The planted fault `tests/faults/tgate_half_nmos.patch` draws the switch NMOS at half its width. The tgate stays a schematic, so the patch alone reaches the model bench, and model_ron_max must fail.
+
+`make spectra` runs the model bench at each corner and then the fitted model alone on many coherent periods. It gives THD against frequency (1 kHz to 100 kHz at 2.4 Vpp) and against amplitude (0.5 Vpp to 2.8 Vpp at 10 kHz) over 16 periods, and the harmonics at 10 kHz and 2.4 Vpp over 64 periods. Its results are in Recorded runs, section Long spectra of the model. `doc/spectra_png.py` draws them into `doc/model_thd.png` and `doc/model_spectrum.png`, and it needs matplotlib (`make spectra PLOT_PYTHON=...`).
 
 ## Ports
 
@@ -114,14 +148,14 @@ The buffer has six rows. From the bottom they hold the NMOS input pair (dummy, X
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, Icarus Verilog, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and the klayout package, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its Icarus co-simulation library, OpenVAF, Icarus Verilog, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and the klayout package, and `signoff`, the project's sign-off command, which is installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 ```
 make demo    # the whole channel at typical, each channel's error against its input
-make test    # logic netlist, layouts, Python tests, signoff on every configuration side by side, the pending list
+make test    # logic netlist, layouts, model, Python tests, signoff on every configuration side by side, the pending list
 ```
 
-Three longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, and `make powerup` ramps the supplies in both orders.
+Four longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, `make powerup` ramps the supplies in both orders, and `make spectra` runs the model's long spectra.
 
 `make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make tb` runs the sequencer's testbench and reset test in Icarus on its RTL and on that netlist, and `make flow` places and routes the same netlist with the stock OpenROAD flow (`make sequencer_layout` then draws `doc/sequencer_layout.png`). `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
 
@@ -131,11 +165,12 @@ Three longer runs are kept outside CI, and their results are in Recorded runs. `
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the top level `motmux.sp` and the generated sequencer netlist |
 | layout/ | the buffer's and the bias's layout scripts and the rule script |
+| model/ | the channel's Verilog-A model |
 | rtl/ | the sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD configuration and constraints |
 | bench/ | ngspice testbenches, one per row of the specification, plus block benches |
-| motmux/ | Python: `sizing` (sweep, fit, geometric program), `measure` (THD, tone and settling from bench waveforms), `logic` and `flow` (the sequencer's command benches) |
+| motmux/ | Python: `sizing` (sweep, fit, geometric program), `measure` (THD, tone and settling from bench waveforms), `logic` and `flow` (the sequencer's command benches), `model`, `modelfit` and `spectra` (the model bench, its fits and the long spectra) |
 | sizing/ | sweep files, the buffer's operating point and the sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures and recorded runs |

@@ -62,3 +62,9 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 **The buffer's wiring came to 1747 fF.** With a track pitch of 0.6 um in the channels between the rows, the extraction gave 1747 fF of wiring in all. A pitch of 1.0 um brought it to 1407 fF at the cost of area. The input lines (inp and inn, about 150 fF each) and the fold and gate nodes (60 to 77 fF) are far above the 6 to 10 fF that the schematic's wire-load estimate had carried.
 
 **thd_mismatch missed at 30 seeds on the schematic after the bias was split.** Drawing XM2 as four units and XR1 as four bars gave each unit its own mismatch draw and added 210 Ohm of bar ends, which lowers the bias current by about 1.4%. The schematic buffer and bias then gave -61.55 dBc at ss_cold over 30 seeds (limit -62), and -64.1 dBc over 100 seeds, whose first 30 are those of the 30-seed run. The row is judged on the extracted buffer and bias, where it gave -64.7 dBc at ss_cold over 30 seeds. The row has about 2 dB of margin, which is of the order of the 30-seed estimate's own spread.
+
+## Channel model
+
+**The model missed the fifth to ninth harmonics.** With the loop bandwidth fitted at 9 input levels by a polynomial of degree 4, the model bench at tt gave -88.7 dBc on the model against -85.9 dBc on the transistors, 2.75 dB apart. The extracted buffer's loop bandwidth is 7.35 to 7.5 MHz over most of the range and rises to 8.24 MHz over about 0.6 V around 1.8 V, where both input pairs conduct. The coarse fit flattened that bump, which carries most of the transistors' H5 to H9 (30, 12, 21, 13 and 12 uV), and the model gave 9, 6, 0.8, 1.7 and 0.03 uV. The bench now fits the bandwidth at 21 levels with a polynomial of degree 10, and the model gave -86.1 dBc at tt (0.14 dB from the transistors) with each of those harmonics within 2.5 uV of the transistors'.
+
+**The buffer slews at a third to two thirds of its budget.** The architecture budgeted 12 V/us. The model bench's step gives 3.5 V/us rising and 4.2 V/us falling at ss_cold, 5.0 and 6.0 V/us at tt, and 7.6 and 8.8 V/us at ff_hot, all on the extracted buffer. The slew is slowest in mid-range. At ss_cold the rising edge takes 88 ns from 10% to 30% of the step and 136 to 141 ns for each of the next two fifths. The cause was not traced to a device. Nothing was changed, because the settling row holds at 680 ns, with the budget's other terms smaller than planned. The rows model_slew_rise and model_slew_fall now hold the slew at 3.2 V/us, what the settling limit leaves for it.
