@@ -15,7 +15,7 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit f1f3621 (commit 3012162 gave the same figures), in which the buffer and the bias run as their extracted layouts in every bench. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 7f1cef4, in which the buffer and the bias run as their extracted layouts in every bench. Commits f1f3621 and 3012162 gave the same figures for every row that they had. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Schematic | Extracted | View | Worst at |
 |---|---|---|---|---|---|
@@ -34,6 +34,12 @@ Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lo
 | A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | restart | channel | every corner |
 | A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | restart | channel | tt only |
 | ready low through power-down | low | low | low | channel | every corner |
+| Model's THD against the transistors' THD, magnitude of the difference | 3 dB | not built | 0.31 dB | model | ff_hot |
+| Model's switch on-resistance at mid-supply | 300 Ohm | not built | 234 Ohm | model | ss_cold |
+| Model's switch on-resistance, worst over 0.3 V to VDDA-0.3 V | 340 Ohm | not built | 327 Ohm | model | ff_hot |
+| Model's loop bandwidth, lowest over 0.3 V to VDDA-0.3 V | 5.9 MHz | not built | 6.23 MHz | model | ss_cold |
+| Model's rising and falling slew rate | 3.2 V/us | not built | 3.47 and 4.20 V/us | model | ss_cold |
+| Model's systematic offset at mid-supply | -1 to 1 mV | not built | 0.023 mV | model | ss_cold |
 | Sequencer testbench failures, RTL and netlist | 0 | 0 | 0 | logic | |
 | Unknown outputs after reset, RTL and netlist | 0 | 0 | 0 | logic | |
 | Setup slack of the routed sequencer, 5% derate | 0 ns | 8.97 ns | 8.97 ns | routed | slow |
@@ -51,7 +57,7 @@ The rules bench finds no violation of LU.b or of the wide-metal spacing rules on
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-The Verilog-A model and its agreement row are not built yet. CI prints them from `signoff/pending`, so the run of `signoff/motmux.toml` ends in SIGNOFF OPEN.
+All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the datasheet, the power-up case with a slow VDD and pd low, the T-switch for below-ground injection and the gm flatness at one supply crossing. Those are the project's own rows, which CI prints.
 
 ### How the benches run the sequencer
 
@@ -81,7 +87,7 @@ The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that 
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-26 on commit f1f3621 took 110.6 CPU-minutes and 20.0 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The run before it, on commit 3012162, took 113.9 CPU-minutes and 20.3 minutes. The extracted buffer more than triples the devices that its benches evaluate. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores once the model is added, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit 7f1cef4 took 116.3 CPU-minutes and 19.9 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The run before the model was added, on commit f1f3621, took 110.6 CPU-minutes and 20.0 minutes. The model bench takes 33 to 39 s a corner and its planted fault 30 to 31 s a corner. The extracted buffer more than triples the devices that its benches evaluate. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Drawn blocks
 

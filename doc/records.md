@@ -1,6 +1,6 @@
 # Recorded runs
 
-Runs made outside CI, each with the command that made it. Every figure here is from the schematic.
+Runs made outside CI, each with the command that made it. The sections up to Power-up in either supply order are schematic runs, and each later section names its view.
 
 ## Sequencer leakage
 
@@ -184,7 +184,7 @@ The clean-clone CI run of 2026-12-26 on commit 3012162 (`.ci/run`, 113.9 CPU-min
 | buffer | stability | 1 | 164 | 169 | 170 |
 | bias | startup | 1 | 7 | 6 | 7 |
 
-The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
+The run of commit 7f1cef4 (116.3 CPU-minutes, 19.9 minutes) gave each of these times within 15% and added the model bench, at 33, 39 and 34 s (tt, ss_cold, ff_hot), and its planted fault, at 30 to 31 s a corner. The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
 
 Before the blocks were drawn, the clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes, with function at about 360 s a corner and wake at 180 to 227 s. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
 
@@ -269,4 +269,57 @@ The bias start-up on its schematic, with XR1 as four bars and without wire loads
 The rules bench of `signoff/motmux.toml` (`python3 layout/rules.py build/layout/buffer.gds build/layout/bias.gds`) found no violation of any of its twelve rules on either block. On an earlier GDS of each block, measured by hand with the same distance code, the farthest N+ area from a tie lay 7.03 um away in the buffer and 13.18 um in the bias. On small test layouts the script is stricter than the deck in two places. The deck's LU.b flags an N+ area only when no tie is within 20 um of its nearest part, so an area whose far edge lies 20.5 um away passes there. Its wide-metal checks miss two wide lines that face each other (Metal1 0.31 um and 0.31 um at 0.21 um, Metal3 0.4 um and 0.4 um at 0.23 um).
 
 The faults checks of the run on commit f1f3621 caught all three planted faults. Without the ptap ring of the output NMOS group, the rules bench of `signoff/motmux.toml` counted 2 LU.b violations (XMNO's N+ lies 101 to 105 um from the nearest tie). With XM10's gate on ngate in both the layout and the schematic, the bias of `signoff/bias.toml` never started and the start-up row read 1998.8 ns at every corner. The run on commit 3012162 also planted the bias fault in `signoff/motmux.toml`, with the same figure; that entry was then dropped, because it repeated the one in the bias's own configuration.
+
+## Channel model against the transistors
+
+The model bench ran at each corner in the clean-clone CI run of 2026-12-26 on commit 7f1cef4. padprot and the tgate are schematics there, and the buffer and the bias are their extracted layouts. The THD figures are from the transistors and from the model fitted to them in the same run. The other figures are the model's fitted parameters.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| THD on the transistors (dBc) | -85.93 | -84.54 | -83.82 |
+| THD on the model (dBc) | -86.07 | -84.63 | -84.13 |
+| Difference (dB) | 0.14 | 0.09 | 0.31 |
+| Switch on-resistance at mid-supply (Ohm) | 208.1 | 233.6 | 195.9 |
+| Switch on-resistance, worst over the range (Ohm) | 301.4 | 278.9 | 327.2 |
+| Worst residual of the on-resistance fit (Ohm) | 4.7 | 11.2 | 4.4 |
+| padprot's resistance (Ohm) | 500.2 | 544.1 | 457.7 |
+| Mux node capacitance at mid-supply (fF) | 751.9 | 759.4 | 727.1 |
+| Systematic offset at mid-supply (mV) | 0.016 | 0.023 | 0.010 |
+| Gain error (ppm) | 79.6 | 57.2 | 122.2 |
+| Worst residual of the DC error fit (uV) | 7.5 | 5.1 | 18.5 |
+| Loop bandwidth, lowest and highest over the range (MHz) | 7.33, 8.15 | 6.23, 7.01 | 8.44, 9.82 |
+| Worst residual of the bandwidth fit (MHz) | 0.14 | 0.13 | 0.12 |
+| Slew rate, rising and falling (V/us) | 5.00, 5.96 | 3.47, 4.20 | 7.63, 8.81 |
+
+The transistors' THD in the model bench is within 0.01 dB of the thd row's at tt (-85.92 dBc), which runs the whole channel rig with its level shifters and kit cells. The on-resistance fit has its largest residual at ss_cold. Under the planted fault (the switch NMOS at half width), the same run gave a worst on-resistance of 621.5, 571.2 and 680.6 Ohm at tt, ss_cold and ff_hot, and model_ron_max failed at every corner.
+
+## Long spectra of the model
+
+`make spectra` was run on commit ead27cd. It ran the model bench at each corner through `signoff sim`, with padprot and the tgate as schematics and the buffer and the bias extracted, and then the fitted model alone on a sine at mid-supply through 1 kOhm into 5 pF. Each THD figure takes harmonics 2 to 9 over 16 coherent periods after 10 us, and the harmonics come from 64 periods. Every figure in this section is from the model. At 2.8 Vpp the peak passes the fitted range (0.3 V to VDDA-0.3 V) at tt and ss_cold, where the model's polynomials continue along their edge tangents, so those two figures are extrapolations.
+
+THD in dBc at 2.4 Vpp against frequency:
+
+| Corner | 1 kHz | 2 kHz | 5 kHz | 10 kHz | 20 kHz | 50 kHz | 100 kHz |
+|---|---|---|---|---|---|---|---|
+| tt | -96.3 | -95.2 | -91.1 | -86.1 | -80.3 | -72.5 | -66.7 |
+| ss_cold | -99.5 | -96.7 | -90.4 | -84.6 | -78.7 | -70.8 | -65.0 |
+| ff_hot | -87.8 | -87.6 | -86.6 | -84.1 | -79.8 | -72.4 | -66.6 |
+
+THD in dBc at 10 kHz against amplitude:
+
+| Corner | 0.5 Vpp | 1 Vpp | 1.5 Vpp | 2 Vpp | 2.4 Vpp | 2.8 Vpp |
+|---|---|---|---|---|---|---|
+| tt | -92.5 | -87.2 | -85.7 | -85.8 | -86.1 | -86.5 (extrapolated) |
+| ss_cold | -93.4 | -85.7 | -84.2 | -84.3 | -84.6 | -85.0 (extrapolated) |
+| ff_hot | -87.1 | -83.1 | -82.8 | -83.6 | -84.1 | -84.4 |
+
+Harmonics in dBc at 10 kHz and 2.4 Vpp:
+
+| Corner | H2 | H3 | H4 | H5 | H6 | H7 | H8 | H9 | H10 | H11 | H12 | H13 | H14 | H15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -99.6 | -89.5 | -104.9 | -92.3 | -98.8 | -94.9 | -100.9 | -101.0 | -115.5 | -117.8 | -126.9 | -129.2 | -130.1 | -136.3 |
+| ss_cold | -89.8 | -91.0 | -100.7 | -91.5 | -116.3 | -93.6 | -104.7 | -94.9 | -107.6 | -101.0 | -134.5 | -122.4 | -141.9 | -125.9 |
+| ff_hot | -91.0 | -88.1 | -90.8 | -96.4 | -93.8 | -112.8 | -103.2 | -125.6 | -131.8 | -132.8 | -131.7 | -132.8 | -151.9 | -144.6 |
+
+From 10 kHz down to 5 kHz the THD at tt and ss_cold falls by 5 to 6 dB, which is the loop's lag, and it levels off near 1 kHz, where the static DC error remains. At ff_hot the DC error holds the THD near -87 dBc up to 5 kHz. Above 20 kHz every corner rises by about 6 dB an octave, because the distortion of the level-dependent lag grows with frequency. The 64-period spectrum gives the same THD at 10 kHz as the 16-period run and as the model bench's single period, to 0.01 dB, because the model makes no noise. `doc/model_thd.png` and `doc/model_spectrum.png` show these figures, drawn by `doc/spectra_png.py`.
 
