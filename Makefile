@@ -7,7 +7,7 @@ CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TYPICAL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all model spectra layout logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
+.PHONY: all model spectra datasheet layout logic cosim tb flow sequencer_layout sizing sweeps pytest signoff pending test demo powerup crossings offset300 clean
 
 all: logic sizing model
 
@@ -29,6 +29,12 @@ build/model/motmux.osdi: model/motmux.va
 spectra: model
 	$(PYTHON) -m motmux.spectra
 	$(PLOT_PYTHON) doc/spectra_png.py build/spectra/spectra.json doc
+
+# write the datasheet's table and plots from the last signoff run, named by RUN
+datasheet:
+	$(if $(RUN),,$(error RUN must name the signoff run, for example RUN="the CI run of DATE on commit HASH"))
+	$(PYTHON) doc/datasheet_tables.py build/signoff "$(RUN)" doc/characteristics.rst
+	$(PLOT_PYTHON) doc/datasheet_png.py build/signoff doc
 
 # synthesise the sequencer and type it out as kit cells
 logic: circuit/motmux_seq.sp

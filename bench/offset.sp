@@ -20,9 +20,16 @@ Xbias en en_b ibn ibp VDDA 0 bias
 Xbuf inp out out en en_b park ibn ibp VDDA 0 buffer
 Cload out 0 5p
 
+* factor with KLU
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(src)
+
+* Let the step grow past the print step once the output is flat. On five extracted
+* samples this gave the same offsets to the last digit printed in 0.6 of the time.
+set nostepsizelimit
 
 * settle from start-up, then average the last 2 us
 * The output has settled 1.5 us after the enable. Runs of 10 us gave the same

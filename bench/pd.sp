@@ -33,7 +33,7 @@ Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel
 
 .control
 set num_threads=1
-save v(out) v(ready) v(xrig.in0) i(Vvdda) i(Vvdd)
+save v(out) v(ready) v(xrig.in0) i(Vvdda) i(Vvdd) i(Vsrc0)
 * ngspice holds trtol at 1 for the XSPICE devices. The step is left uncapped, since against
 * a 0.5 ns cap no figure moved by more than 0.01 nA or 0.01 mV at ss_cold.
 set nostepsizelimit
@@ -45,6 +45,11 @@ meas tran input_low min v(xrig.in0) from=1600n to=1950n
 meas tran input_high max v(xrig.in0) from=1600n to=1950n
 let entry_disturb = 1000 * max(2.7 - input_low, input_high - 2.7)
 echo "entry_disturb_mv = $&entry_disturb"
+
+* net charge that the selected source delivers through the same window
+meas tran entry_charge integ i(Vsrc0) from=1600n to=1950n
+let entry_charge_pc = -1e12 * entry_charge
+echo "entry_charge_pc = $&entry_charge_pc"
 
 * average over sixteen clock cycles, two microseconds into power-down
 meas tran vdda_avg avg i(Vvdda) from=3510n to=4510n

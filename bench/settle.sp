@@ -43,6 +43,7 @@ Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
 .control
 set num_threads=1
 save v(out) v(src1) v(sw1_src) v(xrig.xchannel.on0) v(xrig.xchannel.on1)
++ v(xrig.in0) v(xrig.in1) i(Vsrc0) i(Vsrc1)
 * Stop 1.5 us after the change, which leaves room for a settling time at the
 * 1000 ns limit and the measure's 100 ns hold.
 tran 1n 3.1u
@@ -58,6 +59,21 @@ meas tran open_s when v(xrig.xchannel.on0)=1.5 fall=1 td=1557n
 meas tran close_s when v(xrig.xchannel.on1)=1.5 rise=1 td=1557n
 let bbm_gap = (close_s - open_s) * 1e9
 echo "bbm_gap_ns = $&bbm_gap"
+
+* disturbance of both inputs and the charge that each source delivers over the change
+meas tran new_low min v(xrig.in1) from=1557n to=2572n
+meas tran old_low min v(xrig.in0) from=1557n to=2572n
+meas tran old_high max v(xrig.in0) from=1557n to=2572n
+meas tran new_charge integ i(Vsrc1) from=1557n to=2572n
+meas tran old_charge integ i(Vsrc0) from=1557n to=2572n
+let change_new_disturb_mv = 1000 * (2.7 - new_low)
+let change_old_disturb_mv = 1000 * max(0.3 - old_low, old_high - 0.3)
+let change_new_charge_pc = -1e12 * new_charge
+let change_old_charge_pc = -1e12 * old_charge
+echo "change_new_disturb_mv = $&change_new_disturb_mv"
+echo "change_old_disturb_mv = $&change_old_disturb_mv"
+echo "change_new_charge_pc = $&change_new_charge_pc"
+echo "change_old_charge_pc = $&change_old_charge_pc"
 
 set wr_singlescale
 set wr_vecnames

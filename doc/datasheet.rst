@@ -1,0 +1,249 @@
+motmux datasheet
+================
+
+motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller's SAR ADC on IHP SG13G2. Each of the eight pad inputs passes a secondary protection stage (padprot) and a transmission gate onto a common mux node. A rail-to-rail unity-gain buffer drives the ADC's 5 pF from that node. A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. In power-down the sequencer's supply is switched off and the output is high impedance. The analog blocks use the 3.3 V sg13_hv devices, and the logic uses the kit's sg13g2 standard cells.
+
+.. code-block:: text
+
+    in0 --[padprot]--[tgate0]--+
+     :        :          :     +-- mux --[buffer]--+-- out (5 pF, SAR ADC)
+    in7 --[padprot]--[tgate7]--+   park -^  ^      +-- inn (feedback)
+                        ^ on, on_b          |
+           [lshift x10: 8 channels, park, enable, break-before-make]
+                        ^ sw[7:0], park, en          [bias] <-- en
+    clk rst_n sel wake_cycles --> [motmux_seq on VDD_SW] --> [pwrctl: ready isolation] --> ready
+    pd --> [pwrctl: pd shifter, VDD_SW switch, power-on reset] --> pd_hv (forces every lshift off)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - in0 to in7
+     - analog in
+     - VDDA
+     - channel inputs from the pad ring
+   * - out
+     - analog out
+     - VDDA
+     - buffered output to the ADC, high impedance in power-down
+   * - clk
+     - in
+     - VDD
+     - 16 MHz clock, which may keep running in power-down
+   * - rst_n
+     - in
+     - VDD
+     - asynchronous reset, active low
+   * - pd
+     - in
+     - VDD
+     - power-down request, asynchronous, active high
+   * - sel0 to sel2
+     - in
+     - VDD
+     - channel select, sampled on the rising clock edge
+   * - wake_cycles0 to wake_cycles3
+     - in
+     - VDD
+     - clock cycles from the bias release to the switch closing, 8 by default (0 counts as 1)
+   * - ready
+     - out
+     - VDD
+     - high while a switch is closed, low for one clock cycle at a channel change and throughout power-down
+   * - VDDA, VDD, VSS
+     - supply
+     -
+     - analog supply, logic supply and one ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Slow (ss_cold)
+     - Typical (tt)
+     - Fast (ff_hot)
+   * - VDDA
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Resistors and capacitors
+     - wcs
+     - typical
+     - bcs
+
+The input range is 0.3 V to VDDA-0.3 V. Every figure below assumes a source of 1 kOhm at each input, the 5 pF of the ADC on out, and a 16 MHz clock.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit 7f1cef4, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
+
+- core: the whole channel, with the buffer and the bias as their extracted layouts and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
+- extracted: the buffer and the bias alone, as their extracted layouts
+- fit: a parameter of the Verilog-A model, fitted in the model bench to the schematic padprot and tgate and the extracted buffer and bias of the same corner
+- model: the model's THD against the transistors' in the same run
+
+.. include:: characteristics.rst
+
+The sequencer's figures come from the same run. The routed sequencer is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figure
+     - Limit
+     - View
+   * - Testbench failures over 16,000 cycles, RTL and netlist
+     - 0
+     - 0
+     - logic
+   * - Unknown outputs after each reset, RTL and netlist
+     - 0
+     - 0
+     - logic
+   * - Setup slack, worst path (the 10 ns bound on the asynchronous clears)
+     - 8.97 ns
+     - 0 ns min
+     - routed
+   * - Hold slack
+     - 0.114 ns
+     - 0 ns min
+     - routed
+   * - Detailed-route violations
+     - 0
+     - 0
+     - routed
+
+Power-up
+--------
+
+Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. Do not leave pd low during the ramp, because with VDD first over 100 us at ff_hot the power-on reset did not assert (see Open items). If pd cannot be held high, hold rst_n low until VDD is up. That case was not simulated.
+
+Wake-up and the wake count
+--------------------------
+
+Release pd with the clock running. pwrctl switches the sequencer's supply VDD_SW on and holds the sequencer in reset until VDD_SW is up, about 60 ns to 95 ns after pd falls. The sequencer then synchronises pd in two flip-flops, raises en to start the bias and the buffer, and counts wake_cycles clock cycles. At the count it closes the selected switch, opens the park switch and raises ready on the next clock edge. The default count of 8 gives 500 ns at 16 MHz, in which the bias starts (at most 102 ns) and the buffer powers up. The wake-up figure in the table runs from the falling edge of pd until out is within 1 mV of the selected input. A shorter count shortens the wake-up only while the bias and the buffer still settle within it, which is not characterised.
+
+Channel selection and ready
+---------------------------
+
+sel is sampled on the rising clock edge. On the edge that registers a new sel, the old switch opens within a few nanoseconds and the new one closes after its level shifter's turn-on delay, so the two are never closed together (the break-before-make gap in the table). ready drops for that one clock cycle and returns on the next edge, once the new switch is closed.
+
+ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (680 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
+
+Power-down
+----------
+
+Raise pd at any time. pd resets the sequencer asynchronously, so the switch opens and the park switch closes the mux node to VSS after it. The bias and the buffer turn off, out goes high impedance, pwrctl switches VDD_SW off, and an isolation gate on the always-on VDD holds ready low. The clock may keep running. The power-down current in the table is measured from both supplies with the clock running and the inputs at mid-supply. A pd pulse of 30 ns between two clock edges restarts the sequencer, and ready stays low until the wake count has run again.
+
+Input disturbance and charge
+----------------------------
+
+The mux node holds about 0.75 pF. At a channel change the newly selected input must charge it from the old channel's level, so the new source delivers about 1.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
+
+Supply and passive crossings
+----------------------------
+
+The supplies are independent and the passives have their own corners, so each block's shortest benches were also run at four crossings, with `make crossings` (Recorded runs, section Block benches at the crossings, schematic): VDDA 3.6 V with VDD 1.08 V at ss -40 C, VDDA 3.0 V with VDD 1.32 V at ff 105 C, and each extreme corner with the other set of passives. Every block holds its budget there. The worst switch on-resistance is 379 Ohm and the worst phase margin 67.6 deg. At ff, 105 C with VDDA at 3.0 V the input stage's gm varies by 20.4% over the input range, against 15% in the design plan, while the buffer's THD stays at -74.6 dBc with two seeds.
+
+Offset over 300 samples
+-----------------------
+
+The 30-seed offset row estimates three sigma to about 1 mV, so the offset bench was also run with 300 seeds at ff_hot, the worst corner, with `make offset300` (Recorded runs, section Offset with 300 samples). That run simulated the schematic, before the buffer and the bias were drawn. It gave a sigma of 2.15 mV to 2.34 mV and a mean plus three sigma of 6.54 mV to 7.28 mV over the five inputs, against the 9 mV limit. The 30-seed distribution of the run above is shown below.
+
+Distortion against frequency and amplitude
+------------------------------------------
+
+The Verilog-A model (`model/motmux.va`) carries the long spectra. Its parameters are fitted at each corner to the blocks of that corner, and its THD agrees with the transistors' within 0.31 dB at 10 kHz and 2.4 Vpp in the run above. `make spectra` ran the fitted model on commit ead27cd (Recorded runs, section Long spectra of the model). The THD at 2.4 Vpp is -99.5 dBc to -87.8 dBc at 1 kHz and rises by about 6 dB an octave above 20 kHz, to -65.0 dBc at 100 kHz (ss_cold). Over amplitude at 10 kHz it is -82.8 dBc or lower from 0.5 Vpp to 2.8 Vpp. At 2.8 Vpp the input passes the fitted range at tt and ss_cold, so those two figures are extrapolations.
+
+Channel model
+-------------
+
+`model/motmux.va` is a Verilog-A model of one selected channel for OpenVAF (`make model` compiles it into `build/model/motmux.osdi`, which ngspice loads with `pre_osdi`). Its ports are pad (the input after your source), mux, out, on (the switch control, on above von) and vss. Every parameter is an instance parameter. The model bench writes the fitted set for a corner into `parameters.json` in its run folder (`signoff sim signoff/motmux.toml model --corner ss_cold`), and `motmux.model.model_deck` shows an instance line that uses it. The model holds:
+
+- padprot's series resistance and the switch's on-resistance as a polynomial in the switch's mean terminal voltage
+- the mux node's capacitance as a polynomial in its voltage
+- the buffer's offset, gain and DC error polynomial
+- a first-order loop with a bandwidth that depends on the input level, limited to the rising and falling slew rates
+
+It was fitted from 0.3 V to VDDA-0.3 V, and outside that range each polynomial goes on along its tangent. The model makes no noise and has no supply or temperature dependence of its own, so use the parameter set of the corner that you need. The fitted parameters are held to these ranges at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Reason
+   * - Switch on-resistance at mid-supply
+     - at most 300 Ohm
+     - The crosstalk budget takes the selected path at 1 kOhm, 500 Ohm and 300 Ohm at mid-supply.
+   * - Switch on-resistance, worst over the input range
+     - at most 340 Ohm
+     - The switch is sized for 340 Ohm, and the settling budget's input RC takes the path at 1.8 kOhm.
+   * - Loop bandwidth, lowest over the input range
+     - at least 5.9 MHz
+     - Settling to 1 mV of a 2.4 V step takes 7.8 time constants, which must fit in the 210 ns that the 1 us limit leaves after 40 ns of logic and 750 ns of slew.
+   * - Slew rate, rising and falling, 30% to 70% of the step
+     - at least 3.2 V/us
+     - A 2.4 V step must slew within the 750 ns of the settling budget.
+   * - Systematic offset at mid-supply
+     - -1 mV to 1 mV
+     - A ninth of the 9 mV offset limit, which leaves the rest to mismatch.
+
+Open items
+----------
+
+These are not met or not built, and are listed in signoff/pending with their reasons:
+
+- With VDD ramped first over 100 us at ff_hot and pd low, the power-on reset follows VDD_SW and never asserts, so the sequencer starts from an undefined state. Hold pd high until both supplies are up.
+- An unselected pad driven below VSS turns its open switch on through the forward-biased clamp and pulls the mux node. The clamped T-switch and its injection bench are not built.
+- At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 20.4% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there.
+
+Figures
+-------
+
+.. figure:: settling.png
+
+   Settling of a 0.3 V to 2.7 V channel change at each corner (core, the run above, drawn by `doc/datasheet_png.py`).
+
+.. figure:: offset.png
+
+   Offset of the 30 mismatch seeds at the five inputs at each corner (extracted buffer and bias, the run above, drawn by `doc/datasheet_png.py`).
+
+.. figure:: model_thd.png
+
+   THD of the model against frequency at 2.4 Vpp and against amplitude at 10 kHz (model, `make spectra` on commit ead27cd, drawn by `doc/spectra_png.py`).
+
+.. figure:: model_spectrum.png
+
+   Harmonics of the model at 10 kHz and 2.4 Vpp over 64 periods (model, the same run).
+
+.. figure:: buffer_layout.png
+
+   The drawn buffer, 49,787 um2 (drawn by `doc/layout_png.py` from `make layout`).
+
+.. figure:: bias_layout.png
+
+   The drawn bias, 1,511 um2 (the same generator).
+
+.. figure:: sequencer_layout.png
+
+   The routed sequencer (the same generator, from `make sequencer_layout`).

@@ -2,6 +2,8 @@
 
 motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller on IHP SG13G2. Each pad signal passes secondary protection and a transmission gate onto a common node, and a rail-to-rail unity-gain buffer drives the on-chip SAR ADC (5 pF). A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. The sequencer's supply is switched off in power-down. The switches and the buffer are sized from posynomial device models through a geometric program.
 
+The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the operating conditions, every electrical characteristic over the signed-off corners with the view that it comes from, and how to power up, wake, select a channel and power down the macro.
+
 ```
  in0 --[padprot]--[tgate0]--+
   :        :          :     +-- mux --[buffer]--+-- out (5 pF, SAR ADC)
@@ -104,6 +106,7 @@ The buffer has six rows. From the bottom they hold the NMOS input pair (dummy, X
 | `doc/buffer_layout.png`, `doc/bias_layout.png` | `doc/layout_png.py` from `build/layout/*.gds` |
 | `doc/sequencer_layout.png` | `doc/layout_png.py` from the flow's GDS (`make sequencer_layout`) |
 | `doc/model_thd.png`, `doc/model_spectrum.png` | `doc/spectra_png.py` from the model's long spectra (`make spectra`) |
+| `doc/settling.png`, `doc/offset.png`, `doc/characteristics.rst` | `doc/datasheet_png.py` and `doc/datasheet_tables.py` from the last signoff run (`make datasheet RUN=...`) |
 
 ## Channel model
 
@@ -122,17 +125,9 @@ The model bench (`python3 -m motmux.model`, bench model of `signoff/motmux.toml`
 | DC sweep of the input from 0.3 V to VDDA-0.3 V in 25 mV steps | the buffer's DC error (degree 8), padprot's resistance (mean) and the switch's on-resistance (degree 6), the last two from a copy of the path that carries 10 uA |
 | AC at 21 input levels, 1 kHz to 1 MHz | the mux node's capacitance (degree 4) from the input's pole, and the loop bandwidth (degree 10) from out against mux, each from a one-pole fit |
 | Step from 0.3 V to VDDA-0.3 V and back | the rising and falling slew rates, between 30% and 70% of the step |
-| THD stimulus (10 kHz, 2.4 Vpp at mid-supply, 1 kOhm, 5 pF) on the transistors and on the fitted model | harmonics 2 to 9 over the last of ten periods of settling and one of measurement |
+| THD stimulus (10 kHz, 2.4 Vpp at mid-supply, 1 kOhm, 5 pF) on the transistors and on the fitted model | harmonics 2 to 9 over one period after 10 us of settling |
 
-It prints model.thd_delta_db, the magnitude of the difference between the two THD figures, which the specification's model_agreement row holds within 3 dB. The rows below hold the fitted parameters to ranges set by the settling and crosstalk budgets of the architecture.
-
-| Row | Fitted parameter | Range | Reason |
-|---|---|---|---|
-| model_ron_mid | switch on-resistance at mid-supply | at most 300 Ohm | The crosstalk budget takes the selected path at 1 kOhm, 500 Ohm and 300 Ohm at mid-supply. |
-| model_ron_max | switch on-resistance, worst over the input range | at most 340 Ohm | The switch is sized for 340 Ohm, and the settling budget's input RC takes the path at 1.8 kOhm. |
-| model_bandwidth | loop bandwidth, lowest over the input range | at least 5.9 MHz | Settling to 1 mV of a 2.4 V step takes 7.8 time constants, which must fit in the 210 ns that the 1 us limit leaves after 40 ns of logic and 750 ns of slew. |
-| model_slew_rise, model_slew_fall | slew rate between 30% and 70% of the step | at least 3.2 V/us | A 2.4 V step must slew within the 750 ns of the settling budget. |
-| model_offset | systematic offset at mid-supply | -1 mV to 1 mV | A ninth of the 9 mV offset limit, which leaves the rest to mismatch. |
+It prints model.thd_delta_db, the magnitude of the difference between the two THD figures, which the specification's model_agreement row holds within 3 dB. The project's own rows hold the fitted on-resistance, bandwidth, slew and offset to the ranges that the datasheet states, section Channel model, with the reason for each.
 
 The planted fault `tests/faults/tgate_half_nmos.patch` draws the switch NMOS at half its width. The tgate stays a schematic, so the patch alone reaches the model bench, and model_ron_max must fail.
 
@@ -179,5 +174,5 @@ Four longer runs are kept outside CI, and their results are in Recorded runs. `m
 | motmux/ | Python: `sizing` (sweep, fit, geometric program), `measure` (THD, tone and settling from bench waveforms), `logic` and `flow` (the sequencer's command benches), `model`, `modelfit` and `spectra` (the model bench, its fits and the long spectra) |
 | sizing/ | sweep files, the buffer's operating point and the sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and recorded runs |
+| doc/ | datasheet, design review, design failures, recorded runs, and the scripts that draw the pictures and the datasheet's table |
 | tests/ | pytest tests and the planted faults |

@@ -251,6 +251,8 @@ The following changes were then compared on those copies, and each was taken bec
 | wake | KLU | wake_ns 1332.72 | 1332.70 |
 | pd | KLU | ipd_na 21.9417 | 21.9416 |
 
+Once the model bench had been added (commit 7f1cef4, 116.3 CPU-minutes), the offset bench's decks of that run were compared in the same way, one at a time. With KLU and without ngspice's default limit of the step to the print step (`set nostepsizelimit`), the offsets of ff_hot 0.3 V sample 9, ss_cold 2.7 V sample 5, tt 1.65 V sample 3, ss_cold 1.65 V sample 26 and ff_hot 2.7 V sample 1 stayed at 3.3635, -0.253, -1.427, -1.149 and -1.936 mV, and a run's CPU time fell from 2.4 to 2.7 s to 1.35 to 1.6 s. The offset bench now runs that way.
+
 With the 80 ns cap a bufthd run took 6.4 to 6.7 s, and with KLU the wake run took 245 s and the pd run 126 s, measured with fewer runs beside them.
 
 The offset bench now ramps its supply and input from zero with the bias disabled and enables it at 1.5 us. From DC supplies, one extracted mismatch sample (ss_cold, 1.65 V, sample 26) found an operating point that drew 3 A from VDDA, and its transient stopped at the first step.
