@@ -217,9 +217,10 @@ names what now covers each one.
        switch NMOS on and pulls the mux node by 25 to 75 mV.
      - Medium
      - A T-switch with its midpoint clamped to VSS while open, with an
-       injection bench. Not made yet, because no row of the specification
-       covers injection.
-     - None yet. Listed in the pending list as injection_tswitch.
+       injection bench. Made, with the clamp's gate driven by a local
+       inverter of on so that the clamp closes after the switches open.
+     - The injection bench, which no row of the specification reads yet.
+       Recorded runs, section Injection below ground on an off channel.
 
 Review of the revised plan
 --------------------------

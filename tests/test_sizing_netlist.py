@@ -9,8 +9,11 @@ REPORT = ROOT / "sizing" / "report.md"
 
 TGATE = """* tgate
 .subckt tgate in mux on on_b VDDA VSS
-XMN in on mux VSS sg13_hv_nmos w=5.42u l=0.45u ng=2 $ switch
-XMP in on_b mux well sg13_hv_pmos w=27.3u l=0.4u ng=6 $ switch
+XMN1 in on mid VSS sg13_hv_nmos w=10.8u l=0.45u ng=4 $ switch
+XMP1 in on_b mid well sg13_hv_pmos w=55.2u l=0.4u ng=12 $ switch
+XMN2 mid on mux VSS sg13_hv_nmos w=10.8u l=0.45u ng=4 $ switch
+XMP2 mid on_b mux well sg13_hv_pmos w=55.2u l=0.4u ng=12 $ switch
+XMC mid hold VSS VSS sg13_hv_nmos w=15u l=0.45u ng=4 $ clamp
 .ends tgate
 """
 
@@ -30,8 +33,9 @@ XRB1 e VSS VSS rppd w=4u l=49.2u
 .ends buffer
 """
 
-PROGRAM = {("tgate", "Wn"): 5.417, ("tgate", "Ln"): 0.45, ("tgate", "Wp"): 27.264,
-           ("tgate", "Lp"): 0.4, ("buffer_input", "Wpn"): 94.192, ("buffer_input", "Lpn"): 3.037,
+PROGRAM = {("tgate", "Wn"): 10.842, ("tgate", "Ln"): 0.45, ("tgate", "Wp"): 55.056,
+           ("tgate", "Lp"): 0.4, ("tgate_clamp", "Wc"): 14.923, ("tgate_clamp", "Lc"): 0.45,
+           ("buffer_input", "Wpn"): 94.192, ("buffer_input", "Lpn"): 3.037,
            ("buffer_input", "Wpp"): 77.308, ("buffer_input", "Lpp"): 1.067,
            ("buffer_input", "Wsn"): 11.677, ("buffer_input", "Lsn"): 1.356,
            ("buffer_input", "Wsp"): 44.45, ("buffer_input", "Lsp"): 1.428,
@@ -65,7 +69,7 @@ def test_matching_netlists_pass(tmp_path):
     print("netlists within the rounding of the program give no errors")
     rows, errors = netlist.compare(PROGRAM, write_netlists(tmp_path))
     assert errors == []
-    assert len(rows) == 12
+    assert len(rows) == 15
 
 
 @pytest.mark.parametrize("old, new", [("w=94u l=3.05u ng=20 $ pair\nXMN2", "w=95.6u l=3.05u ng=20 $ pair\nXMN2"),
@@ -90,7 +94,7 @@ def test_units_are_totalled(tmp_path):
     assert netlist.total_units(devices, "XMN1") == netlist.Drawn("XMN1", 94.0, 3.05, 20)
     rows, errors = netlist.compare(PROGRAM, tmp_path)
     assert errors == []
-    assert len(rows) == 12
+    assert len(rows) == 15
 
 
 @pytest.mark.parametrize("old, new", [("w=47u l=3.05u ng=10 $ unit\nXMN1_2", "w=47u l=3.1u ng=10 $ unit\nXMN1_2"),
@@ -156,4 +160,4 @@ def test_netlists_carry_the_program_sizes():
     program = report.read_program_sizes(REPORT.read_text())
     rows, errors = netlist.compare(program)
     assert errors == [], "\n".join(errors)
-    assert len(rows) == 12
+    assert len(rows) == 15

@@ -268,12 +268,12 @@ def test_output_devices_known_answer():
 
 
 def test_tgate_known_answer():
-    print("tgate with a PMOS that never conducts: the NMOS alone meets Ron at the top input")
+    print("T-switch with a PMOS that never conducts: two NMOS in series meet Ron at the top input")
     models = {("sg13_hv_nmos", "tt"): square_law("sg13_hv_nmos", 200.0, 0.1),
               ("sg13_hv_pmos", "tt"): square_law("sg13_hv_pmos", 80.0, 5.0)}
     sizing = size.size_tgate(models, [TT])
     overdrive = 3.3 - (3.3 - 0.3) - 0.1
-    expected = 0.45 * 1e6 / size.RON_DESIGN_OHM / (200.0 * overdrive)
+    expected = 2 * 0.45 * 1e6 / size.RON_DESIGN_OHM / (200.0 * overdrive)
     assert sizing.sizes["Wn"] == pytest.approx(expected, rel=1e-3)
     assert sizing.sizes["Ln"] == pytest.approx(0.45, rel=1e-4)
     assert sizing.sizes["Wp"] == pytest.approx(2.0, rel=1e-3)
@@ -281,6 +281,26 @@ def test_tgate_known_answer():
     assert ron == pytest.approx(size.RON_DESIGN_OHM, rel=1e-3)
     assert vin == pytest.approx(3.0)
     assert sizing.values["coff_ff"]["tt"] == pytest.approx(0.4 * (expected + 2.0), rel=1e-3)
+
+
+def test_clamp_known_answer():
+    print("midpoint clamp: 1 mA within 0.1 V with its gate at VDDA, at minimum L")
+    models = {("sg13_hv_nmos", "tt"): square_law("sg13_hv_nmos", 200.0, 0.7)}
+    sizing = size.size_clamp(models, [TT])
+    expected = 0.45 * (1000.0 / 0.1) / (200.0 * (3.3 - 0.7))
+    assert sizing.sizes["Wc"] == pytest.approx(expected, rel=1e-3)
+    assert sizing.sizes["Lc"] == pytest.approx(0.45, rel=1e-4)
+    assert sizing.values["clamp_ohm"]["tt"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_path_is_half_a_switch():
+    print("the T-switch path conducts half as well as one of its switches")
+    nmos = square_law("sg13_hv_nmos", 200.0, 0.7, gamma=0.5)
+    pmos = square_law("sg13_hv_pmos", 80.0, 0.65, gamma=0.9)
+    sizes = (5.0, 0.5, 20.0, 0.4)
+    for vin in (0.3, 1.65, 3.0):
+        assert size.path_conductance(nmos, pmos, sizes, vin, 3.3) == pytest.approx(
+            size.switch_conductance(nmos, pmos, sizes, vin, 3.3) / 2, rel=1e-12)
 
 
 def test_buffer_input_meets_its_constraints():

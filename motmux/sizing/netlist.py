@@ -12,8 +12,9 @@ LENGTH_GRID_UM = 0.05
 
 # program sizes and the instances that carry them
 SIZED_DEVICES = (
-    ("tgate", "switch NMOS", "tgate", "Wn", "Ln", ("XMN",)),
-    ("tgate", "switch PMOS", "tgate", "Wp", "Lp", ("XMP",)),
+    ("tgate", "switch NMOS", "tgate", "Wn", "Ln", ("XMN1", "XMN2")),
+    ("tgate", "switch PMOS", "tgate", "Wp", "Lp", ("XMP1", "XMP2")),
+    ("tgate_clamp", "midpoint clamp NMOS", "tgate", "Wc", "Lc", ("XMC",)),
     ("buffer_input", "input pair NMOS", "buffer", "Wpn", "Lpn", ("XMN1", "XMN2")),
     ("buffer_input", "input pair PMOS", "buffer", "Wpp", "Lpp", ("XMP1", "XMP2")),
     ("buffer_input", "summing sink NMOS", "buffer", "Wsn", "Lsn", ("XMB1", "XMB2")),

@@ -3,9 +3,10 @@
 import math
 
 from . import netlist
-from .size import (COFF_BUDGET_FF, MUX_WIRE_FF, PAIR_GM_SPREAD, RON_DESIGN_OHM, RON_MAX_OHM,
-                   STEP_HARMONICS, WELL_SWITCH, binding, output_gm_target_us, pair_gm_target_us,
-                   rppd_ohm)
+from .size import (CLAMP_DRIVER_NMOS, CLAMP_DRIVER_PMOS, CLAMP_HOLD_V, COFF_BUDGET_FF,
+                   INJECTED_UA, MUX_WIRE_FF, PAIR_GM_SPREAD, RON_DESIGN_OHM, RON_MAX_OHM,
+                   SERIES_SWITCHES, STEP_HARMONICS, WELL_SWITCH, binding, output_gm_target_us,
+                   pair_gm_target_us, rppd_ohm)
 from .sweep import fingers
 
 GENERATOR = "python -m motmux.sizing"
@@ -119,6 +120,12 @@ def render(models, sizings, targets, corners, netlists=None):
     well_w, well_l = WELL_SWITCH
     lines.append(f"| tgate | well switches (XMWI, XMWV) | {well_w:.3f} | {well_l:.3f} "
                  f"| {fingers(well_w)} | fixed at the smallest swept device |")
+    driver_w, driver_l = CLAMP_DRIVER_NMOS
+    lines.append(f"| tgate | clamp driver NMOS (XMHN) | {driver_w:.3f} | {driver_l:.3f} "
+                 f"| {fingers(driver_w)} | fixed at the smallest swept device |")
+    driver_w, driver_l = CLAMP_DRIVER_PMOS
+    lines.append(f"| tgate | clamp driver PMOS (XMHP) | {driver_w:.3f} | {driver_l:.3f} "
+                 f"| 1 | fixed as a weak pull-up that closes the clamp after the switches open |")
 
     rows, errors = netlist.compare(program_sizes(sizings), netlists)
     w_step, l_step = netlist.FINGER_GRID_UM, netlist.LENGTH_GRID_UM
@@ -140,25 +147,38 @@ def render(models, sizings, targets, corners, netlists=None):
         lines.append(f"\nNot within rounding: {error}.")
 
     tgate = sizings["tgate"]
+    clamp = sizings["tgate_clamp"]
     lines += ["", "### tgate", "",
-              f"The on-resistance is held to {RON_DESIGN_OHM:g} Ohm in the program, which leaves "
+              "The tgate is a T-switch. Two equal switches, each an NMOS and a PMOS, sit in "
+              "series, and a clamp NMOS holds their midpoint at VSS while the switch is off. "
+              f"The path's conductance is one switch's divided by {SERIES_SWITCHES}, with the "
+              "midpoint at the input. "
+              f"The path's on-resistance is held to {RON_DESIGN_OHM:g} Ohm in the program, which leaves "
               f"margin to the {RON_MAX_OHM:g} Ohm budget for the fit error. The conductance at "
               "overdrive Vov is the fitted saturation gm at Veff = Vov, found by solving the Veff "
               "model for the drain current, with Vt raised by the body effect of the NMOS "
               "(source at the input, bulk at VSS). This leaves out the slope factor by which "
               "the triode conductance exceeds the saturation gm, so the predicted Ron is an "
-              "upper bound. The off capacitance is minimised at the worst corner and, with the "
-              f"{MUX_WIRE_FF:g} fF wire-load estimate on mux, held within {COFF_BUDGET_FF:g} fF.",
-              "",
+              "upper bound. The off capacitance on mux is that of the output switch alone, "
+              "because the clamp grounds the midpoint. It is minimised at the worst corner and, "
+              f"with the {MUX_WIRE_FF:g} fF wire-load estimate on mux, held within "
+              f"{COFF_BUDGET_FF:g} fF.", "",
+              "An input driven below VSS turns on the input switch of an off channel, which "
+              "can pass no more than the injected current. The clamp is sized to carry the whole "
+              f"{INJECTED_UA / 1e3:g} mA within {CLAMP_HOLD_V:g} V of VSS with its gate at VDDA, "
+              "so the output switch's gate-source voltage stays far below its threshold. The "
+              "clamp's gate comes from a local inverter of on with a weak pull-up, so the clamp "
+              "closes only after the switches have opened.", "",
               "| Corner | Worst Ron (Ohm) | At input (V) | Coff (fF) | Coff with wiring (fF) "
-              "| Well switch (kOhm) |",
-              "|---|---|---|---|---|---|"]
+              "| Well switch (kOhm) | Clamp (Ohm) |",
+              "|---|---|---|---|---|---|---|"]
     for corner in corners:
         ron, vin = tgate.values["ron_ohm"][corner.name]
         coff = tgate.values["coff_ff"][corner.name]
         lines.append(f"| {corner.name} | {ron:.0f} | {vin:g} | {coff:.1f} "
                      f"| {coff + MUX_WIRE_FF:.1f} "
-                     f"| {tgate.values['well_switch_ohm'][corner.name] / 1e3:.2f} |")
+                     f"| {tgate.values['well_switch_ohm'][corner.name] / 1e3:.2f} "
+                     f"| {clamp.values['clamp_ohm'][corner.name]:.0f} |")
 
     lines += _buffer_section(sizings, targets, corners)
     return "\n".join(lines) + "\n"

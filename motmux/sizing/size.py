@@ -26,11 +26,16 @@ EXPONENT_BOUNDS = {
 
 RON_MAX_OHM = 400.0
 RON_DESIGN_OHM = 340.0
+SERIES_SWITCHES = 2
+INJECTED_UA = 1000.0
+CLAMP_HOLD_V = 0.1
 COFF_BUDGET_FF = 45.0
 MUX_WIRE_FF = 11.0
 SWITCH_EDGE_V = 0.3
 SWITCH_STEP_V = 0.05
 WELL_SWITCH = (2.0, 0.4)
+CLAMP_DRIVER_NMOS = (2.0, 0.45)
+CLAMP_DRIVER_PMOS = (0.5, 4.0)
 WIDTH_RANGE_UM = (2.0, 200.0)
 LENGTH_MAX_UM = 5.0
 PAIR_LENGTH_UM = (1.0, 5.0)
@@ -231,6 +236,17 @@ def switch_conductance(nmos, pmos, sizes, vin, vdd):
     g_n = triode_conductance(nmos, wn, ln, switch_overdrive(nmos, wn, ln, vdd - vin, vin))
     g_p = triode_conductance(pmos, wp, lp, switch_overdrive(pmos, wp, lp, vin, 0.0))
     return g_n + g_p
+
+
+def path_conductance(nmos, pmos, sizes, vin, vdd):
+    """Conductance (uS) of the on T-switch: two equal switches in series, midpoint at `vin`."""
+    return switch_conductance(nmos, pmos, sizes, vin, vdd) / SERIES_SWITCHES
+
+
+def clamp_conductance(nmos, sizes, vdd):
+    """Conductance (uS) of the midpoint clamp NMOS, gate at VDDA and source at VSS."""
+    w, l = sizes
+    return triode_conductance(nmos, w, l, switch_overdrive(nmos, w, l, vdd, 0.0))
 
 
 def switch_inputs(vdd):
@@ -595,7 +611,7 @@ def size_tgate(models, corners):
             constraints.append(Constraint(
                 "Ron", corner.name, names,
                 lambda x, n=nmos, p=pmos, v=vin, vdd=corner.vdd:
-                    switch_conductance(n, p, x, v, vdd) * 1e-6 * RON_DESIGN_OHM - 1.0,
+                    path_conductance(n, p, x, v, vdd) * 1e-6 * RON_DESIGN_OHM - 1.0,
                 vin))
 
         constraints.append(Constraint(
@@ -616,7 +632,7 @@ def size_tgate(models, corners):
     for corner in corners:
         nmos = models[("sg13_hv_nmos", corner.name)]
         pmos = models[("sg13_hv_pmos", corner.name)]
-        conductance = {vin: switch_conductance(nmos, pmos, x, vin, corner.vdd)
+        conductance = {vin: path_conductance(nmos, pmos, x, vin, corner.vdd)
                        for vin in switch_inputs(corner.vdd)}
         vin = worst_case(conductance)
         sizing.values["ron_ohm"][corner.name] = (1e6 / conductance[vin], vin)
@@ -629,6 +645,33 @@ def size_tgate(models, corners):
         conductance = triode_conductance(pmos, well_w, well_l, overdrive)
         sizing.values["well_switch_ohm"][corner.name] = \
             1e6 / conductance if conductance > 0 else math.inf
+    return sizing
+
+
+def size_clamp(models, corners):
+    """Midpoint clamp that holds the off T-switch's midpoint near VSS.
+
+    The input switch can pass no more than the injected current, so the clamp is sized to
+    carry all of it within CLAMP_HOLD_V.
+    """
+    names = ("Wc", "Lc")
+    nmos_l = DEVICES["sg13_hv_nmos"].l_min_um
+    lower = [WIDTH_RANGE_UM[0], nmos_l]
+    upper = [WIDTH_RANGE_UM[1], LENGTH_MAX_UM]
+    needed_us = INJECTED_UA / CLAMP_HOLD_V
+
+    constraints = []
+    for corner in corners:
+        nmos = models[("sg13_hv_nmos", corner.name)]
+        constraints.append(Constraint(
+            "injected current through the clamp", corner.name, names,
+            lambda x, n=nmos, vdd=corner.vdd: clamp_conductance(n, x, vdd) / needed_us - 1.0))
+
+    x = _solve([20.0, nmos_l], lower, upper, lambda x: math.log(x[0] * x[1]), constraints)
+    sizing = Sizing("tgate", names, x, lower, upper, constraints)
+    sizing.values["clamp_ohm"] = {
+        corner.name: 1e6 / clamp_conductance(models[("sg13_hv_nmos", corner.name)], x, corner.vdd)
+        for corner in corners}
     return sizing
 
 
@@ -778,5 +821,6 @@ def size_all(models, corners=None, targets=None):
     targets = targets or load_buffer_targets(corners=corners)
     output = size_buffer_output(models, corners, targets)
     return {"tgate": size_tgate(models, corners),
+            "tgate_clamp": size_clamp(models, corners),
             "buffer_input": size_buffer_input(models, corners, targets, output_sizes(output)),
             "buffer_output": output}

@@ -51,6 +51,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.
 
+**An off pad driven below VSS pulled the selected channel.** With 1 mA drawn out of an off pad, the injection bench put its core node at -0.88 to -0.95 V, because padprot's grounded-gate clamp carries only 0.71 mA there at tt. The off switch NMOS then had 0.9 V from gate to source and drew 197 to 260 uA from the mux node, which moved the output by -329 to -469 mV. The tgate is now a T-switch. Two switches in series, each twice the old width, keep the on-resistance within 1.2 Ohm of the single gate's, and a 15 um clamp NMOS holds their midpoint within 35 mV of VSS while the switch is off, so the output switch stays off and the shift is 1 uV at most. A clamp gated by on_b closed while the output switch was still opening, pulled the mux node 130 mV toward VSS at a turn-off at ss_cold and added 29 ns to the settling there. The clamp now takes its gate from a local inverter of on with a weak pull-up, and the settling is 674 ns. The figures are in Recorded runs, section Injection below ground on an off channel.
+
 ## Sequencer
 
 **ready stayed high through a channel change.** The sequencer's testbench failed its first run with "ready with no switch closed" at every channel change. On the edge that registers a new sel, the old switch opens within 5 ns while the new one closes only after its shifter's turn-on delay of 15 to 40 ns, and ready stayed high through that gap. The ready register now also requires that the registered decode already selects the new sel (`sw[sel]`), so ready drops for the one clock cycle in which the switch changes. This costs seven cells. The settling bench's ready line follows the same cycle.

@@ -323,3 +323,61 @@ Harmonics in dBc at 10 kHz and 2.4 Vpp:
 
 From 10 kHz down to 5 kHz the THD at tt and ss_cold falls by 5 to 6 dB, which is the loop's lag, and it levels off near 1 kHz, where the static DC error remains. At ff_hot the DC error holds the THD near -87 dBc up to 5 kHz. Above 20 kHz every corner rises by about 6 dB an octave, because the distortion of the level-dependent lag grows with frequency. The 64-period spectrum gives the same THD at 10 kHz as the 16-period run and as the model bench's single period, to 0.01 dB, because the model makes no noise. `doc/model_thd.png` and `doc/model_spectrum.png` show these figures, drawn by `doc/spectra_png.py`.
 
+
+## Injection below ground on an off channel
+
+The injection bench (bench injection of `signoff/motmux.toml`) selects channel 0 at mid-supply through 1 kOhm, padprot and its tgate, with the buffer and the bias driving 5 pF. The seven other channels are off, each behind padprot and a 1 kOhm source at mid-supply. The bench solves two operating points. In the first, channel 1 sits at mid-supply like the others. In the second, channel 1's source is lifted and 1 mA is drawn out of its pad, because a pin-injection test forces the current into the pin. The bench prints the output's shift between the two points (inject_shift_mv), channel 1's core node behind padprot's resistor (inject_core_v), and the rise in the selected source's current (inject_leak_ua). In DC the selected source feeds every current that leaves the mux node, so that rise is the current that the off switch draws. No row of the specification reads these figures yet.
+
+Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 1 --out build/work/inj/RUN`, one at a time, with padprot and the tgate as schematics and the buffer and the bias extracted. The injection bench takes about 6 s a corner. The designs compared are:
+
+| Design | tgate |
+|---|---|
+| Before | one transmission gate (XMN 5.42 um, XMP 27.3 um), as in commit e90c4b6 |
+| Attempt 1 | T-switch of two switches (NMOS 10.8 um, PMOS 55.2 um each) with a 15 um midpoint clamp NMOS gated by on_b |
+| Attempt 2 | the same T-switch with the clamp's gate driven by a local inverter of on (XMHN 2/0.45 um, XMHP 0.5/4 um) |
+
+| Figure | Design | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output shift, inject_shift_mv (mV) | Before | -405.66 | -468.84 | -328.64 |
+| Output shift, inject_shift_mv (mV) | Attempt 1 | -2.7e-6 | -1.5e-9 | -1.0e-3 |
+| Output shift, inject_shift_mv (mV) | Attempt 2 | -2.7e-6 | -1.4e-9 | -1.0e-3 |
+| Off core node, inject_core_v (V) | Before | -0.924 | -0.946 | -0.880 |
+| Off core node, inject_core_v (V) | Attempts 1 and 2 | -0.885 | -0.903 | -0.843 |
+| Current from the mux node, inject_leak_ua (uA) | Before | 234.88 | 260.10 | 197.13 |
+| Current from the mux node, inject_leak_ua (uA) | Attempt 1 | 1.6e-6 | 9.3e-10 | 6.1e-4 |
+| Current from the mux node, inject_leak_ua (uA) | Attempt 2 | 1.6e-6 | 5.4e-10 | 6.1e-4 |
+| Injected pad (V) | Before | -1.424 | -1.490 | -1.338 |
+| Injected pad (V) | Attempts 1 and 2 | -1.385 | -1.447 | -1.301 |
+| Worst switch on-resistance, ron_max_ohm (Ohm) | Before | 302.83 | 283.61 | 326.32 |
+| Worst switch on-resistance, ron_max_ohm (Ohm) | Attempts 1 and 2 | 303.92 | 284.60 | 327.50 |
+| Worst path on-resistance with padprot, ron_path_max_ohm (Ohm) | Before | 803.04 | 827.67 | 783.96 |
+| Worst path on-resistance with padprot, ron_path_max_ohm (Ohm) | Attempts 1 and 2 | 804.13 | 828.66 | 785.15 |
+| Off capacitance on mux, coff_ff (fF) | Before | 23.10 | 23.44 | 22.79 |
+| Off capacitance on mux, coff_ff (fF) | Attempts 1 and 2 | 33.34 | 33.88 | 32.86 |
+| Off leakage from VDDA, ileak_na (nA) | Before | 0.0055 | 3.5e-6 | 0.942 |
+| Off leakage from VDDA, ileak_na (nA) | Attempt 1 | 0.0300 | 5.7e-6 | 3.157 |
+| Off leakage from VDDA, ileak_na (nA) | Attempt 2 | 0.0302 | 9.1e-6 | 3.326 |
+| Crosstalk, xtalk_db (dB) | Before | | -84.311 | |
+| Crosstalk, xtalk_db (dB) | Attempts 1 and 2 | | -84.314 | |
+| Settling 0.3 V to 2.7 V, settle_ns (ns) | Before | | 679.55 | |
+| Settling 0.3 V to 2.7 V, settle_ns (ns) | Attempt 1 | | 708.22 | |
+| Settling 0.3 V to 2.7 V, settle_ns (ns) | Attempt 2 | | 674.39 | |
+
+Before the fix, the off core node sits at -0.88 to -0.95 V, lower than the -0.5 to -0.65 V that the design review estimated in item D8, and the shift is four to nineteen times the review's 25 to 75 mV. A copy of the tt deck with 0 V sources in series with padprot's clamp NMOS and the off switch NMOS, run by hand in ngspice, showed that the grounded-gate clamp carries only 0.713 mA of the 1 mA at -0.92 V. The off switch NMOS, with 0.92 V from gate to source and its source junction forward-biased, carries the other 0.287 mA, of which 0.235 mA comes from the mux node. That current through the selected path's 1 kOhm, 500 Ohm and switch pulls the mux node from 1.65 V to 1.24 V.
+
+The T-switch removes the shift. The input switch still conducts into the core node, but the clamp holds the midpoint at -32 to -35 mV (copies of the three decks run by hand with the midpoint printed), so the output switch stays far below its threshold and draws 0.6 nA at most (ff_hot). The larger switches keep the worst on-resistance within 1.2 Ohm of the single gate's at each corner. The off capacitance on mux grows by 10 fF a channel, and the leakage from VDDA at ff_hot grows from 0.94 nA to 3.3 nA. Copies of the ff_hot ron deck run by hand with one device scaled to nothing put 0.17 nA of it in the clamp driver's NMOS and 0.28 nA in the clamp, and the rest was not broken down. The crosstalk moves by 0.003 dB.
+
+Attempt 1 slowed the settling by 29 ns. A copy of its ss_cold settle deck, run by hand with the mux node, the midpoints and the gate lines saved, showed that as channel 0 opened, on0 and off0 crossed in about 1 ns while the clamp closed with off0. The clamp and the still-conducting output switch pulled the mux node from 0.300 V to 0.17 V within that nanosecond, and the output slewed down to 0.213 V before channel 1 closed 28 ns later. In attempt 2 the clamp's weak pull-up closes the clamp about 2.5 ns after on0 falls. The same hand run showed no pull toward VSS, and the mux node rose to 0.351 V as the switches opened.
+
+Attempt 2 was also run through the benches below. The function bench at tt found channels_ok 8, with every channel within 0.07 mV of its input, in 548 s. The model bench fits the schematic padprot and tgate and the extracted buffer and bias as described in Channel model against the transistors.
+
+| Figure (attempt 2) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model's worst switch on-resistance, model.ron_max_ohm (Ohm) | 302.53 | 279.80 | 328.52 |
+| Model's switch on-resistance at mid-supply, model.ron_mid_ohm (Ohm) | 206.94 | 232.30 | 194.68 |
+| Mux node capacitance at mid-supply, model.cmux_mid_ff (fF) | 1061.3 | 1066.4 | 1040.7 |
+| THD on the transistors in the model bench (dBc) | -86.03 | -84.61 | -83.84 |
+| Model's THD difference, model.thd_delta_db (dB) | 0.146 | 0.113 | 0.299 |
+| Worst on-resistance under the half-width NMOS fault (Ohm) | 623.89 | not run | 683.47 |
+
+The mux node's capacitance grows by 307 to 314 fF at each corner against the CI run of commit 7f1cef4 (751.9 fF at tt). The growth was not broken down by device. The selected T-switch's two conducting switches have four times the gate area of the single gate, and each off output switch adds 10 fF. The thd bench at ff_hot gave -83.839 dBc. The pd bench at ff_hot gave ipd_na 62.53 nA and entry_disturb_mv 257.6 mV, against 38.36 nA and 140.5 mV for a copy of the same deck with the single gate's tgate, run by hand. entry_disturb_mv is the selected pad's excursion as its channel opens at power-down entry. A copy of the ss_cold settle deck with the step reversed (2.7 V to 0.3 V), run by hand and measured with `python3 -m motmux.measure settle`, settled in 633.39 ns against 625.35 ns with the single gate.

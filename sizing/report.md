@@ -62,8 +62,9 @@ Every constraint is taken at its worst corner and input. The binding column name
 
 | Block | Device | W (um) | L (um) | ng | Binding |
 |---|---|---|---|---|---|
-| tgate | switch NMOS | 5.410 | 0.450 | 2 | L at its lower bound; held by Ron at ff_hot, 0.5 V input and Ron at ss_cold, 1.75 V input and Ron at ss_cold, 1.7 V input |
-| tgate | switch PMOS | 27.210 | 0.400 | 6 | L at its lower bound; held by Ron at ff_hot, 0.5 V input and Ron at ss_cold, 1.75 V input and Ron at ss_cold, 1.7 V input |
+| tgate | switch NMOS | 10.842 | 0.450 | 4 | L at its lower bound; held by Ron at ff_hot, 0.5 V input and Ron at ss_cold, 1.7 V input and Ron at ss_cold, 1.75 V input |
+| tgate | switch PMOS | 55.056 | 0.400 | 12 | L at its lower bound; held by Ron at ff_hot, 0.5 V input and Ron at ss_cold, 1.7 V input and Ron at ss_cold, 1.75 V input |
+| tgate | midpoint clamp NMOS | 14.923 | 0.450 | 4 | L at its lower bound; held by injected current through the clamp at ff_hot |
 | buffer | input pair NMOS | 90.302 | 2.845 | 20 | held by gm NMOS pair within spread at ff_hot and THD of the N-to-P step over the seeds at ss_cold and offset 3 sigma at ff_hot, 0.3 V input |
 | buffer | input pair PMOS | 103.780 | 1.642 | 22 | held by THD of the N-to-P step over the seeds at ss_cold and offset 3 sigma at ff_hot, 0.3 V input |
 | buffer | summing sink NMOS | 10.806 | 1.252 | 4 | held by headroom of the summing sink at ss_cold, 2.7 V input and THD of the N-to-P step over the seeds at ss_cold and offset 3 sigma at ff_hot, 0.3 V input |
@@ -71,6 +72,8 @@ Every constraint is taken at its worst corner and input. The binding column name
 | buffer | output NMOS | 14.804 | 0.450 | 4 | L at its lower bound; held by output pole NMOS at ff_hot |
 | buffer | output PMOS | 46.581 | 0.400 | 10 | L at its lower bound; held by output pole PMOS at ff_hot |
 | tgate | well switches (XMWI, XMWV) | 2.000 | 0.400 | 2 | fixed at the smallest swept device |
+| tgate | clamp driver NMOS (XMHN) | 2.000 | 0.450 | 2 | fixed at the smallest swept device |
+| tgate | clamp driver PMOS (XMHP) | 0.500 | 4.000 | 1 | fixed as a weak pull-up that closes the clamp after the switches open |
 
 ### Netlists
 
@@ -78,8 +81,11 @@ The netlists carry the program's sizes rounded to the grid: each finger's width 
 
 | Block | Device | Instance | Program W (um) | Program L (um) | Drawn W (um) | Drawn L (um) | Drawn ng | Within rounding |
 |---|---|---|---|---|---|---|---|---|
-| tgate | switch NMOS | XMN | 5.410 | 0.450 | 5.42 | 0.45 | 2 | yes |
-| tgate | switch PMOS | XMP | 27.210 | 0.400 | 27.3 | 0.4 | 6 | yes |
+| tgate | switch NMOS | XMN1 | 10.842 | 0.450 | 10.8 | 0.45 | 4 | yes |
+| tgate | switch NMOS | XMN2 | 10.842 | 0.450 | 10.8 | 0.45 | 4 | yes |
+| tgate | switch PMOS | XMP1 | 55.056 | 0.400 | 55.2 | 0.4 | 12 | yes |
+| tgate | switch PMOS | XMP2 | 55.056 | 0.400 | 55.2 | 0.4 | 12 | yes |
+| tgate | midpoint clamp NMOS | XMC | 14.923 | 0.450 | 15 | 0.45 | 4 | yes |
 | buffer | input pair NMOS | XMN1 | 90.302 | 2.845 | 90 | 2.85 | 20 | yes |
 | buffer | input pair NMOS | XMN2 | 90.302 | 2.845 | 90 | 2.85 | 20 | yes |
 | buffer | input pair PMOS | XMP1 | 103.780 | 1.642 | 103.4 | 1.65 | 22 | yes |
@@ -93,13 +99,15 @@ The netlists carry the program's sizes rounded to the grid: each finger's width 
 
 ### tgate
 
-The on-resistance is held to 340 Ohm in the program, which leaves margin to the 400 Ohm budget for the fit error. The conductance at overdrive Vov is the fitted saturation gm at Veff = Vov, found by solving the Veff model for the drain current, with Vt raised by the body effect of the NMOS (source at the input, bulk at VSS). This leaves out the slope factor by which the triode conductance exceeds the saturation gm, so the predicted Ron is an upper bound. The off capacitance is minimised at the worst corner and, with the 11 fF wire-load estimate on mux, held within 45 fF.
+The tgate is a T-switch. Two equal switches, each an NMOS and a PMOS, sit in series, and a clamp NMOS holds their midpoint at VSS while the switch is off. The path's conductance is one switch's divided by 2, with the midpoint at the input. The path's on-resistance is held to 340 Ohm in the program, which leaves margin to the 400 Ohm budget for the fit error. The conductance at overdrive Vov is the fitted saturation gm at Veff = Vov, found by solving the Veff model for the drain current, with Vt raised by the body effect of the NMOS (source at the input, bulk at VSS). This leaves out the slope factor by which the triode conductance exceeds the saturation gm, so the predicted Ron is an upper bound. The off capacitance on mux is that of the output switch alone, because the clamp grounds the midpoint. It is minimised at the worst corner and, with the 11 fF wire-load estimate on mux, held within 45 fF.
 
-| Corner | Worst Ron (Ohm) | At input (V) | Coff (fF) | Coff with wiring (fF) | Well switch (kOhm) |
-|---|---|---|---|---|---|
-| tt | 316 | 0.65 | 10.9 | 21.9 | 2.26 |
-| ss_cold | 340 | 1.75 | 11.0 | 22.0 | 2.37 |
-| ff_hot | 340 | 0.5 | 10.8 | 21.8 | 2.27 |
+An input driven below VSS turns on the input switch of an off channel, which can pass no more than the injected current. The clamp is sized to carry the whole 1 mA within 0.1 V of VSS with its gate at VDDA, so the output switch's gate-source voltage stays far below its threshold. The clamp's gate comes from a local inverter of on with a weak pull-up, so the clamp closes only after the switches have opened.
+
+| Corner | Worst Ron (Ohm) | At input (V) | Coff (fF) | Coff with wiring (fF) | Well switch (kOhm) | Clamp (Ohm) |
+|---|---|---|---|---|---|---|
+| tt | 319 | 0.65 | 21.9 | 32.9 | 2.26 | 84 |
+| ss_cold | 340 | 1.7 | 22.0 | 33.0 | 2.37 | 73 |
+| ff_hot | 340 | 0.5 | 21.7 | 32.7 | 2.27 | 100 |
 
 ### buffer
 
