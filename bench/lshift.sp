@@ -15,13 +15,9 @@ Vpower_down pd_hv 0 pwl(0 0 1000n 0 1002n {vdd})
 * device under test
 Xdut in pd_hv out out_b vddl_dut vdda_dut 0 lshift
 
-* load with one transmission gate, its well switches and wiring
+* load with one tgate, both ends at mid-supply, and the wiring
 Vmid mid 0 {vdd/2}
-XLN mid out mid 0 sg13_hv_nmos w=6u l=0.45u ng=2 $ switch NMOS
-XLP mid out_b mid well sg13_hv_pmos w=28u l=0.4u ng=6 $ switch PMOS
-XLWI well out_b mid well sg13_hv_pmos w=2u l=0.4u ng=2 $ well to the input when on
-XLWV well out vdda vdda sg13_hv_pmos w=2u l=0.4u ng=2 $ well to VDDA when off
-Cwell well 0 12f
+Xload mid mid out out_b vdda 0 tgate
 Cwire_out out 0 30f
 Cwire_out_b out_b 0 30f
 

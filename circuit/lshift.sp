@@ -30,9 +30,9 @@ XC1 delay VDDA cap_cmim w=18u l=18u $ 0.49 pF, tied to VDDA so delay follows a r
 * output buffers
 XM15 sharp delay VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ small first stage, sees the slow ramp
 XM16 sharp delay VDDA VDDA sg13_hv_pmos w=1u l=0.4u $ twice XM15, threshold near half VDDA
-XM17 out_b sharp VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives a switch PMOS of about 28 um
+XM17 out_b sharp VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the two switch PMOS (110 um), turn-off 3.5 ns at ss_cold
 XM18 out_b sharp VDDA VDDA sg13_hv_pmos w=4u l=0.4u $ twice XM17 for hole mobility
-XM19 out out_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the switch NMOS and a well switch
+XM19 out out_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ drives the two switch NMOS, a well switch and the clamp driver
 XM20 out out_b VDDA VDDA sg13_hv_pmos w=4u l=0.4u $ twice XM19 for hole mobility
 * wire load estimate
 Cwire_x x VSS 2f $ latch node, a few um inside the cell

@@ -1,7 +1,7 @@
 motmux datasheet
 ================
 
-motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller's SAR ADC on IHP SG13G2. Each of the eight pad inputs passes a secondary protection stage (padprot) and a transmission gate onto a common mux node. A rail-to-rail unity-gain buffer drives the ADC's 5 pF from that node. A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. In power-down the sequencer's supply is switched off and the output is high impedance. The analog blocks use the 3.3 V sg13_hv devices, and the logic uses the kit's sg13g2 standard cells.
+motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller's SAR ADC on IHP SG13G2. Each of the eight pad inputs passes a secondary protection stage (padprot) and a T-switch onto a common mux node. The T-switch is two transmission gates in series whose midpoint is clamped to VSS while the channel is off, so an unselected pad driven below VSS does not pull the selected channel. A rail-to-rail unity-gain buffer drives the ADC's 5 pF from that node. A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. In power-down the sequencer's supply is switched off and the output is high impedance. The analog blocks use the 3.3 V sg13_hv devices, and the logic uses the kit's sg13g2 standard cells.
 
 .. code-block:: text
 
@@ -97,6 +97,7 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-26 on co
 
 - core: the whole channel, with the buffer and the bias as their extracted layouts and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
 - extracted: the buffer and the bias alone, as their extracted layouts
+- path: the selected channel's padprot and T-switch, seven off channels, and the extracted buffer and bias, without the level shifters and logic
 - fit: a parameter of the Verilog-A model, fitted in the model bench to the schematic padprot and tgate and the extracted buffer and bias of the same corner
 - model: the model's THD against the transistors' in the same run
 
@@ -159,6 +160,11 @@ Input disturbance and charge
 
 The mux node holds about 0.75 pF. At a channel change the newly selected input must charge it from the old channel's level, so the new source delivers about 1.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
 
+Injection below VSS on an unselected pad
+----------------------------------------
+
+An unselected pad may be driven below VSS, for example by ringing on a cable. padprot's grounded-gate clamp then holds the pad's core node near -0.9 V at 1 mA. The input switch of that channel's T-switch conducts into the core node, but the clamp holds the midpoint within about 35 mV of VSS, so the output switch stays off. The injection row in the table gives the output's shift with 1 mA drawn out of an unselected pad (path view). With a single transmission gate the same test moved the output by -329 mV to -469 mV (Recorded runs, section Injection below ground on an off channel).
+
 Supply and passive crossings
 ----------------------------
 
@@ -211,10 +217,9 @@ It was fitted from 0.3 V to VDDA-0.3 V, and outside that range each polynomial g
 Open items
 ----------
 
-These are not met or not built, and are listed in signoff/pending with their reasons:
+These are not met, and are listed in signoff/pending with their reasons:
 
 - With VDD ramped first over 100 us at ff_hot and pd low, the power-on reset follows VDD_SW and never asserts, so the sequencer starts from an undefined state. Hold pd high until both supplies are up.
-- An unselected pad driven below VSS turns its open switch on through the forward-biased clamp and pulls the mux node. The clamped T-switch and its injection bench are not built.
 - At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 20.4% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there.
 
 Figures

@@ -46,6 +46,7 @@ ENTRIES = [
     ("Dip of the new input at a channel change", "0.3 V to 2.7 V, at the pad after 1 kOhm", ("settle", "change_new_disturb_mv"), "mV", "", "core", "max"),
     ("Charge from the new source at a channel change", "as above, over 1 us", ("settle", "change_new_charge_pc"), "pC", "", "core", "max"),
     ("Kick on the old input at a channel change", "as above", ("settle", "change_old_disturb_mv"), "mV", "", "core", "max"),
+    ("Output shift from injection on an off pad", "1 mA drawn out of an off pad, selected input at mid-supply", ("row", "injection"), "mV", "-1 to 1", "path", "absmax"),
 ]
 
 

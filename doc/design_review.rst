@@ -219,8 +219,9 @@ names what now covers each one.
      - A T-switch with its midpoint clamped to VSS while open, with an
        injection bench. Made, with the clamp's gate driven by a local
        inverter of on so that the clamp closes after the switches open.
-     - The injection bench, which no row of the specification reads yet.
-       Recorded runs, section Injection below ground on an off channel.
+     - The project's injection row, which holds the output's shift within
+       1 mV at every corner. Recorded runs, section Injection below ground
+       on an off channel.
 
 Review of the revised plan
 --------------------------

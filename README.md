@@ -1,6 +1,6 @@
 # motmux
 
-motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller on IHP SG13G2. Each pad signal passes secondary protection and a transmission gate onto a common node, and a rail-to-rail unity-gain buffer drives the on-chip SAR ADC (5 pF). A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. The sequencer's supply is switched off in power-down. The switches and the buffer are sized from posynomial device models through a geometric program.
+motmux is an eight-input buffered analog multiplexer hard macro for a microcontroller on IHP SG13G2. Each pad signal passes secondary protection and a T-switch (two transmission gates in series, with their midpoint clamped to VSS while off) onto a common node, and a rail-to-rail unity-gain buffer drives the on-chip SAR ADC (5 pF). A wake-up sequencer in the 1.2 V domain releases the bias, counts a pin-set number of clock cycles, closes the selected switch and raises ready. The sequencer's supply is switched off in power-down. The switches and the buffer are sized from posynomial device models through a geometric program.
 
 The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the operating conditions, every electrical characteristic over the signed-off corners with the view that it comes from, and how to power up, wake, select a channel and power down the macro.
 
@@ -59,7 +59,7 @@ The rules bench finds no violation of LU.b or of the wide-metal spacing rules on
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the datasheet, the power-up case with a slow VDD and pd low, the T-switch for below-ground injection and the gm flatness at one supply crossing. Those are the project's own rows, which CI prints.
+All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the power-up case with a slow VDD and pd low and the gm flatness at one supply crossing. Those are the project's own rows, which CI prints.
 
 ### How the benches run the sequencer
 
@@ -129,7 +129,7 @@ The model bench (`python3 -m motmux.model`, bench model of `signoff/motmux.toml`
 
 It prints model.thd_delta_db, the magnitude of the difference between the two THD figures, which the specification's model_agreement row holds within 3 dB. The project's own rows hold the fitted on-resistance, bandwidth, slew and offset to the ranges that the datasheet states, section Channel model, with the reason for each.
 
-The planted fault `tests/faults/tgate_half_nmos.patch` draws the switch NMOS at half its width. The tgate stays a schematic, so the patch alone reaches the model bench, and model_ron_max must fail.
+The planted fault `tests/faults/tgate_half_nmos.patch` draws both switch NMOS at half their width. The tgate stays a schematic, so the patch alone reaches the model bench, and model_ron_max must fail.
 
 `make spectra` runs the model bench at each corner and then the fitted model alone on many coherent periods. It gives THD against frequency (1 kHz to 100 kHz at 2.4 Vpp) and against amplitude (0.5 Vpp to 2.8 Vpp at 10 kHz) over 16 periods, and the harmonics at 10 kHz and 2.4 Vpp over 64 periods. Its results are in Recorded runs, section Long spectra of the model. `doc/spectra_png.py` draws them into `doc/model_thd.png` and `doc/model_spectrum.png`, and it needs matplotlib (`make spectra PLOT_PYTHON=...`).
 

@@ -328,7 +328,7 @@ From 10 kHz down to 5 kHz the THD at tt and ss_cold falls by 5 to 6 dB, which is
 
 ## Injection below ground on an off channel
 
-The injection bench (bench injection of `signoff/motmux.toml`) selects channel 0 at mid-supply through 1 kOhm, padprot and its tgate, with the buffer and the bias driving 5 pF. The seven other channels are off, each behind padprot and a 1 kOhm source at mid-supply. The bench solves two operating points. In the first, channel 1 sits at mid-supply like the others. In the second, channel 1's source is lifted and 1 mA is drawn out of its pad, because a pin-injection test forces the current into the pin. The bench prints the output's shift between the two points (inject_shift_mv), channel 1's core node behind padprot's resistor (inject_core_v), and the rise in the selected source's current (inject_leak_ua). In DC the selected source feeds every current that leaves the mux node, so that rise is the current that the off switch draws. No row of the specification reads these figures yet.
+The injection bench (bench injection of `signoff/motmux.toml`) selects channel 0 at mid-supply through 1 kOhm, padprot and its tgate, with the buffer and the bias driving 5 pF. The seven other channels are off, each behind padprot and a 1 kOhm source at mid-supply. The bench solves two operating points. In the first, channel 1 sits at mid-supply like the others. In the second, channel 1's source is lifted and 1 mA is drawn out of its pad, because a pin-injection test forces the current into the pin. The bench prints the output's shift between the two points (inject_shift_mv), channel 1's core node behind padprot's resistor (inject_core_v), and the rise in the selected source's current (inject_leak_ua). In DC the selected source feeds every current that leaves the mux node, so that rise is the current that the off switch draws. The project's injection row holds inject_shift_mv within 1 mV at every corner.
 
 Each run was `signoff sim signoff/motmux.toml BENCH --corner CORNER -j 1 --out build/work/inj/RUN`, one at a time, with padprot and the tgate as schematics and the buffer and the bias extracted. The injection bench takes about 6 s a corner. The designs compared are:
 
