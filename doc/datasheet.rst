@@ -178,7 +178,7 @@ The 30-seed offset row estimates three sigma to about 1 mV, so the offset bench 
 Distortion against frequency and amplitude
 ------------------------------------------
 
-The Verilog-A model (`model/motmux.va`) carries the long spectra. Its parameters are fitted at each corner to the blocks of that corner, and its THD agrees with the transistors' within 0.31 dB at 10 kHz and 2.4 Vpp in the run above. `make spectra` ran the fitted model on commit ead27cd (Recorded runs, section Long spectra of the model). The THD at 2.4 Vpp is -99.5 dBc to -87.8 dBc at 1 kHz and rises by about 6 dB an octave above 20 kHz, to -65.0 dBc at 100 kHz (ss_cold). Over amplitude at 10 kHz it is -82.8 dBc or lower from 0.5 Vpp to 2.8 Vpp. At 2.8 Vpp the input passes the fitted range at tt and ss_cold, so those two figures are extrapolations.
+The Verilog-A model (`model/motmux.va`) carries the long spectra. Its parameters are fitted at each corner to the blocks of that corner, and its THD agrees with the transistors' within 0.31 dB at 10 kHz and 2.4 Vpp in the run above. `make spectra` ran the fitted model on commit 899672e (Recorded runs, section Long spectra of the model). The THD at 2.4 Vpp is -99.5 dBc to -87.8 dBc at 1 kHz and rises by about 6 dB an octave above 20 kHz, to -65.1 dBc at 100 kHz (ss_cold). Over amplitude at 10 kHz it is -82.8 dBc or lower from 0.5 Vpp to 2.8 Vpp. At 2.8 Vpp the input passes the fitted range at tt and ss_cold, so those two figures are extrapolations.
 
 Channel model
 -------------
@@ -235,7 +235,7 @@ Figures
 
 .. figure:: model_thd.png
 
-   THD of the model against frequency at 2.4 Vpp and against amplitude at 10 kHz (model, `make spectra` on commit ead27cd, drawn by `doc/spectra_png.py`).
+   THD of the model against frequency at 2.4 Vpp and against amplitude at 10 kHz (model, `make spectra` on commit 899672e, drawn by `doc/spectra_png.py`).
 
 .. figure:: model_spectrum.png
 

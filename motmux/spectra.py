@@ -109,7 +109,7 @@ def table(results):
               for corner, result in results.items()]
     lines += ["", "| Corner | " + " | ".join(f"{vpp:g} Vpp" for vpp in AMPLITUDES_VPP) + " |",
               "|---" * (len(AMPLITUDES_VPP) + 1) + "|"]
-    lines += [f"| {corner} | " + " | ".join(f"{thd:.1f}" + " (beyond the fit)" * beyond
+    lines += [f"| {corner} | " + " | ".join(f"{thd:.1f}" + " (extrapolated)" * beyond
                                           for _, thd, beyond in result["amplitude"]) + " |"
               for corner, result in results.items()]
     lines += ["", "| Corner | " + " | ".join(f"H{order}" for order in range(2, SPECTRUM_HARMONICS + 1)) + " |",

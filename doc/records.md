@@ -297,31 +297,31 @@ The transistors' THD in the model bench is within 0.01 dB of the thd row's at tt
 
 ## Long spectra of the model
 
-`make spectra` was run on commit ead27cd. It ran the model bench at each corner through `signoff sim`, with padprot and the tgate as schematics and the buffer and the bias extracted, and then the fitted model alone on a sine at mid-supply through 1 kOhm into 5 pF. Each THD figure takes harmonics 2 to 9 over 16 coherent periods after 10 us, and the harmonics come from 64 periods. Every figure in this section is from the model. At 2.8 Vpp the peak passes the fitted range (0.3 V to VDDA-0.3 V) at tt and ss_cold, where the model's polynomials continue along their edge tangents, so those two figures are extrapolations.
+`make spectra` was run on commit 899672e, with the T-switch. It ran the model bench at each corner through `signoff sim`, with padprot and the tgate as schematics and the buffer and the bias extracted, and then the fitted model alone on a sine at mid-supply through 1 kOhm into 5 pF. Each THD figure takes harmonics 2 to 9 over 16 coherent periods after 10 us, and the harmonics come from 64 periods. Every figure in this section is from the model. At 2.8 Vpp the peak passes the fitted range (0.3 V to VDDA-0.3 V) at tt and ss_cold, where the model's polynomials continue along their edge tangents, so those two figures are extrapolations.
 
 THD in dBc at 2.4 Vpp against frequency:
 
 | Corner | 1 kHz | 2 kHz | 5 kHz | 10 kHz | 20 kHz | 50 kHz | 100 kHz |
 |---|---|---|---|---|---|---|---|
-| tt | -96.3 | -95.2 | -91.1 | -86.1 | -80.3 | -72.5 | -66.7 |
-| ss_cold | -99.5 | -96.7 | -90.4 | -84.6 | -78.7 | -70.8 | -65.0 |
-| ff_hot | -87.8 | -87.6 | -86.6 | -84.1 | -79.8 | -72.4 | -66.6 |
+| tt | -96.3 | -95.2 | -91.2 | -86.2 | -80.5 | -72.6 | -66.8 |
+| ss_cold | -99.5 | -96.8 | -90.4 | -84.7 | -78.8 | -70.9 | -65.1 |
+| ff_hot | -87.8 | -87.6 | -86.6 | -84.1 | -79.8 | -72.5 | -66.6 |
 
 THD in dBc at 10 kHz against amplitude:
 
 | Corner | 0.5 Vpp | 1 Vpp | 1.5 Vpp | 2 Vpp | 2.4 Vpp | 2.8 Vpp |
 |---|---|---|---|---|---|---|
-| tt | -92.5 | -87.2 | -85.7 | -85.8 | -86.1 | -86.5 (extrapolated) |
-| ss_cold | -93.4 | -85.7 | -84.2 | -84.3 | -84.6 | -85.0 (extrapolated) |
-| ff_hot | -87.1 | -83.1 | -82.8 | -83.6 | -84.1 | -84.4 |
+| tt | -92.5 | -87.2 | -85.8 | -85.9 | -86.2 | -86.6 (extrapolated) |
+| ss_cold | -93.4 | -85.7 | -84.3 | -84.4 | -84.7 | -85.1 (extrapolated) |
+| ff_hot | -87.0 | -83.1 | -82.8 | -83.6 | -84.1 | -84.4 |
 
 Harmonics in dBc at 10 kHz and 2.4 Vpp:
 
 | Corner | H2 | H3 | H4 | H5 | H6 | H7 | H8 | H9 | H10 | H11 | H12 | H13 | H14 | H15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -99.6 | -89.5 | -104.9 | -92.3 | -98.8 | -94.9 | -100.9 | -101.0 | -115.5 | -117.8 | -126.9 | -129.2 | -130.1 | -136.3 |
-| ss_cold | -89.8 | -91.0 | -100.7 | -91.5 | -116.3 | -93.6 | -104.7 | -94.9 | -107.6 | -101.0 | -134.5 | -122.4 | -141.9 | -125.9 |
-| ff_hot | -91.0 | -88.1 | -90.8 | -96.4 | -93.8 | -112.8 | -103.2 | -125.6 | -131.8 | -132.8 | -131.7 | -132.8 | -151.9 | -144.6 |
+| tt | -99.7 | -89.8 | -104.3 | -92.3 | -98.8 | -94.9 | -100.9 | -101.0 | -115.5 | -117.8 | -126.9 | -129.2 | -130.1 | -136.3 |
+| ss_cold | -89.4 | -91.8 | -101.7 | -91.6 | -116.2 | -93.6 | -104.7 | -94.9 | -107.6 | -101.0 | -134.5 | -122.4 | -141.9 | -125.9 |
+| ff_hot | -91.0 | -88.2 | -90.8 | -96.3 | -93.8 | -112.9 | -103.2 | -125.6 | -131.8 | -132.8 | -131.7 | -132.8 | -152.0 | -144.6 |
 
 From 10 kHz down to 5 kHz the THD at tt and ss_cold falls by 5 to 6 dB, which is the loop's lag, and it levels off near 1 kHz, where the static DC error remains. At ff_hot the DC error holds the THD near -87 dBc up to 5 kHz. Above 20 kHz every corner rises by about 6 dB an octave, because the distortion of the level-dependent lag grows with frequency. The 64-period spectrum gives the same THD at 10 kHz as the 16-period run and as the model bench's single period, to 0.01 dB, because the model makes no noise. `doc/model_thd.png` and `doc/model_spectrum.png` show these figures, drawn by `doc/spectra_png.py`.
 
