@@ -148,7 +148,7 @@ Channel selection and ready
 
 sel is sampled on the rising clock edge. On the edge that registers a new sel, the old switch opens within a few nanoseconds and the new one closes after its level shifter's turn-on delay, so the two are never closed together (the break-before-make gap in the table). ready drops for that one clock cycle and returns on the next edge, once the new switch is closed.
 
-ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (680 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
+ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (674 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
 
 Power-down
 ----------
@@ -158,7 +158,7 @@ Raise pd at any time. pd resets the sequencer asynchronously, so the switch open
 Input disturbance and charge
 ----------------------------
 
-The mux node holds about 0.75 pF. At a channel change the newly selected input must charge it from the old channel's level, so the new source delivers about 1.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
+The mux node holds about 1.05 pF, and the selected T-switch adds its own channel charge. At a channel change the newly selected input must charge both from the old channel's level, so the new source delivers about 2.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1.3 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
 
 Injection below VSS on an unselected pad
 ----------------------------------------

@@ -184,7 +184,24 @@ The clean-clone CI run of 2026-12-26 on commit 3012162 (`.ci/run`, 113.9 CPU-min
 | buffer | stability | 1 | 164 | 169 | 170 |
 | bias | startup | 1 | 7 | 6 | 7 |
 
-The run of commit 7f1cef4 (116.3 CPU-minutes, 19.9 minutes) gave each of these times within 15% and added the model bench, at 33, 39 and 34 s (tt, ss_cold, ff_hot), and its planted fault, at 30 to 31 s a corner. The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
+The run of commit 7f1cef4 (116.3 CPU-minutes, 19.9 minutes) gave each of these times within 15% and added the model bench, at 33, 39 and 34 s (tt, ss_cold, ff_hot), and its planted fault, at 30 to 31 s a corner. The run of commit 07b8284 (118.7 CPU-minutes, 23.2 minutes, with one or two other ngspice runs on the machine) has the T-switch, the injection bench and the faster offset bench. Its times were, in seconds at tt, ss_cold and ff_hot:
+
+| Configuration | Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
+|---|---|---|---|---|---|
+| motmux | function | 1 | 717 | 712 | 716 |
+| motmux | active | 1 | 707 | not run | not run |
+| motmux | wake | 1 | 376 | 339 | 362 |
+| motmux | pd | 1 | 206 | 198 | 212 |
+| motmux | thd | 1 | 104 | 108 | 100 |
+| motmux | xtalk | 1 | 94 | 100 | 82 |
+| motmux | settle | 1 | 81 | 92 | 84 |
+| motmux | stability | 1 | 114 | 118 | 131 |
+| motmux | offset | 150 | 332 | 315 | 262 |
+| motmux | bufthd | 30 | 272 | 241 | 226 |
+| motmux | model | 1 | 35 | 50 | 61 |
+| motmux | injection | 1 | 3 | 5 | 4 |
+
+The benches that hold no tgate (stability, bufthd) also ran 10% to 40% longer than in the run of commit 7f1cef4, which shows how much the other runs on the machine slowed this one. The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
 
 Before the blocks were drawn, the clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes, with function at about 360 s a corner and wake at 180 to 227 s. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
 
