@@ -27,8 +27,38 @@ XM13 VDD_SW pd_hv VDD VDD sg13_hv_pmos w=100u l=0.4u ng=20 $ 6 uA/um at Vsg 1.08
 XC1 VDD_SW VSS cap_cmim w=80u l=80u $ 9.6 pF, 0.2 pC per clock (3 uA at 16 MHz) droops it by 20 mV
 XM14 VDD_SW pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties VDD_SW within 30 ns, so no node of the sequencer floats
 
+* hold the reset release until VDD_SW is high enough for the sequencer's flip-flops
+* XM34 (thick oxide, gate on VDD_SW) pulls det_s down against XM30's current (thin oxide, gate
+* on 0.6 of VDD_SW), which the mirror XM32 and XM33 copies onto det_s. The two oxides'
+* thresholds differ by nearly the same amount at every corner, so XM34 wins once VDD_SW passes
+* about 0.9 V at tt, ss_cold and ff_hot alike, however slowly VDD_SW rises. det_hold then falls,
+* cuts the divider and XM30, so only leakage flows after the trip, and XM44 starts the RC. Until
+* then XC2 stays empty and por_n low. Below the trip the thin-oxide devices hold the detector in
+* this state, XC3 to XC5 set it on a fast rise, and pd_hv empties its nodes in power-down.
+XR2 VDD_SW det_tap VSS rppd w=0.5u l=120u $ upper part of the divider, 155 kOhm in all at tt, about 6 uA until the trip
+XR3 det_tap det_xd VSS rppd w=0.5u l=185u $ lower part, det_tap at 0.6 of VDD_SW, the ratio that sets the trip near 0.9 V
+XM29 det_xd det_hold VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2 $ cuts the divider after the trip, thick oxide leaks far less than thin at 105 C
+XM30 det_b det_tap det_xb VSS sg13_lv_nmos w=0.6u l=1u $ thin oxide, 1 um long like XM34, W set with XR2 for equal trips at the three corners
+XM31 det_xb det_hold VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2 $ cuts XM30 after the trip, W/L 20 so it never limits XM30 below the trip
+XM32 det_b det_b VDD_SW VDD_SW sg13_lv_pmos w=2u l=1u $ mirror input, thin oxide for headroom at 0.9 V and -40 C
+XM33 det_s det_b VDD_SW VDD_SW sg13_lv_pmos w=2u l=1u $ mirror output, matches XM32
+XM34 det_s VDD_SW VSS VSS sg13_hv_nmos w=1.4u l=1u $ thick oxide, the sensing device, area set for about 21 mV (one sigma) of mismatch spread in the trip
+XM35 det_s det_s_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ weak keeper, holds det_s low after the trip
+XM36 det_s pd_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ empties det_s in power-down, so no node starts below ground
+XC3 det_s VDD_SW cap_cmim w=2u l=2u $ 6 fF, det_s rises with a fast VDD_SW, small so the trip stays quick
+XM37 det_s_b det_s det_sb_mid VSS sg13_lv_nmos w=0.3u l=0.13u $ thin oxide, switches from a few hundred mV
+XM38 det_sb_mid det_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked with XM37, leaks less after the trip
+XM39 det_s_b det_s VDD_SW VDD_SW sg13_lv_pmos w=0.3u l=1u $ weak, det_s_b stays low until det_s has clearly fallen
+XM40 det_s_b pd_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ empties det_s_b in power-down
+XC4 det_s_b VSS cap_cmim w=4u l=4u $ 24 fF, holds det_s_b low on a fast rise
+XM41 det_hold det_s_b VSS VSS sg13_hv_nmos w=4u l=0.45u $ thick oxide leaks little, wide to empty XC5 within a few ns
+XM42 det_hold det_s_b VDD_SW VDD_SW sg13_lv_pmos w=0.5u l=2u $ thin oxide for 0.9 V at -40 C, long for low leakage after the trip
+XM43 det_hold pd_hv VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ empties det_hold in power-down
+XC5 det_hold VDD_SW cap_cmim w=8u l=8u $ 96 fF, so det_hold rises with a fast VDD_SW and the cuts conduct from the start
+
 * delay the reset release
-XR1 VDD_SW release VSS rppd w=0.5u l=150u $ 78 kOhm, RC 105 ns with XC2
+XM44 rc_top det_hold VDD_SW VDD_SW sg13_hv_pmos w=8u l=0.4u ng=2 $ off until the trip, 2 to 4% of XR1 when on
+XR1 rc_top release VSS rppd w=0.5u l=140u $ 71 kOhm at tt, RC 96 ns with XC2, 7% shorter than before since the RC now starts at the trip
 XC2 release VSS cap_cmim w=30u l=30u $ 1.35 pF
 XM15 release pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties XC2 in a few ns, so a short pd pulse restarts the delay
 XM16 release_b release VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ thin oxide for a steadier threshold, unpowered in power-down

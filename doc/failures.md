@@ -40,6 +40,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **The reset release spread from 45 to 132 ns over the corners.** A thick-oxide threshold on 1.08 V and a PMOS in series with the RC caused it. Feeding the resistor straight from VDD_SW and reading it with a thin-oxide inverter narrowed it to 62 to 92 ns.
 
+**The power-on reset never asserted on a slow VDD ramp.** With VDDA absent, pd_hv sits at 0 V, so VDD_SW follows VDD from about 0.5 V, and the reset release's RC, far faster than the ramp, kept release at VDD_SW, so por_n followed VDD_SW. The porramp bench (schematic) found por_n already high when VDD_SW passed 0.8 V on 100 us ramps at tt and ff_hot, with VDD first and also with VDDA first, where the pd latch switches VDD_SW on partway up VDD's ramp. A detector on VDD_SW now keeps XC2 empty, and so por_n low, until VDD_SW passes about 0.9 V. In it a thick-oxide NMOS with its gate on VDD_SW pulls against the mirrored current of a thin-oxide NMOS with its gate on 0.6 of VDD_SW. The two oxides' thresholds differ by nearly the same amount at every corner, so the trip holds still from ss at -40 C to ff at 105 C, where either threshold alone moves with the corner. After the trip the detector cuts its divider and its comparator, so it draws only leakage while awake, and nothing in power-down. Two versions failed on the way. One fed its divider through a PMOS that it cut at the trip, and that cut fought the trip and left the detector at mid-level. Another tripped early at ss_cold on the fast step of VDD_SW when the pd latch flips with VDDA up, because det_s lagged, which a weaker pull-up in its first inverter fixed. In the porramp bench at tt, ss_cold and ff_hot (schematic) por_n was then low from 0.1 V to beyond 0.8 V in every case, and in the pwrctl bench at the same corners (schematic) the release came 1.8 to 14.8 ns later than before.
+
 ## Whole channel
 
 **The top-level benches stopped with 'timestep too small'.** With DC supplies the operating point of the whole channel did not converge, and once it did, the kit's MOS models stalled the transient at clock edges that passed through the kit's clock buffer. Every top-level bench now ramps both supplies from zero in 100 ns with pd held high, caps the step at 0.5 ns and sets trtol=1, which the clocked benches state in a comment.

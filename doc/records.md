@@ -217,9 +217,46 @@ The run was `signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 
 
 No case closed two switches at once, and with pd high no switch closed at all. The largest currents flow with pd low and VDDA up first, when VDD's rise flips the pd latch. VDDA then supplies up to 1.8 mA while pd_hv falls through mid-level, and VDD up to 324 uA, which with VDD_SW still at 0 V can only pass through XM13 into XM14. On the 100 us ramps the VDD peak comes a little later, as VDD_SW's capacitor charges. With VDD first and pd low at ss_cold, VDD's 536 uA charges VDD_SW's capacitor once VDDA drives pd_hv low. With pd high, the largest VDD current is the 79.5 uA at ff_hot while pd_hv rises through mid-level behind a slow VDDA, again through XM13 and XM14.
 
-With VDD first over 100 us at ff_hot, VDD_SW follows VDD from about 0.5 V and por_n follows VDD_SW, so the power-on reset never asserts. With pd high the sequencer is held in reset by pd itself. With pd low it starts from whatever state its flip-flops powered up in. It woke correctly in this run, but that state is not defined, so this case is listed in signoff/pending. At ss_cold the same case held por_n low until VDD was fully up, and with VDDA first it stayed low for 60 ns to 130 ns after VDD_SW came up.
+With VDD first over 100 us at ff_hot, VDD_SW follows VDD from about 0.5 V and por_n follows VDD_SW, so the power-on reset never asserts. With pd high the sequencer is held in reset by pd itself. With pd low it starts from whatever state its flip-flops powered up in. It woke correctly in this run, but that state is not defined, so this case is listed in signoff/pending. At ss_cold the same case held por_n low until VDD was fully up, and with VDDA first it stayed low for 60 ns to 130 ns after VDD_SW came up. pwrctl has since been changed (section Power-on reset on slow supply ramps), and this bench was not run again.
 
 The first run of this bench capped the step at a two-thousandth of the ramp (50 ns for the 100 us ramps) and had no guard source. It stopped with 'timestep too small' in three cases, so signoff voided it. These were VDDA first, 100 us, pd low at ff_hot (155.6 us, just after the pd latch flipped) and at ss_cold (179.9 us), and VDD first, 100 us, pd low at ss_cold (200.8 us, 0.1 us after the clock started). The failing case, run by hand from the deck that signoff wrote, passed the latch's flip with a 10 ns cap but stopped again at a clock edge at ff_hot. With the guard source that cuts the step near 0.5 ns once the clock runs, it ran through at ss_cold. The bench was then run again in full as above.
+
+## Power-on reset on slow supply ramps
+
+The porramp bench runs pwrctl with the pwrctl bench's stand-in for the sequencer (two kit flip-flops, a kit buffer, 400 kOhm and 2 pF on VDD_SW) through four cases with pd held low by a source: VDD first over 1 us and over 100 us with VDDA at 0 V, VDDA rising over the same time 500 ns after VDD is up, and VDDA first with VDD following 500 ns later over 1 us and over 100 us. The clock is held low. por_n counts as low below 30% of VDD_SW and as released above half of VDD_SW. The bench prints the lowest VDD_SW from which por_n stayed low until VDD_SW passed 0.8 V (it looks no lower than 0.1 V, and prints -1 if por_n was not low at 0.8 V), whether por_n was low at 0.8 V, VDD_SW at the release, and the release less the moment VDD_SW reached 90% of VDD's final value. It has no row, so CI does not run it.
+
+The runs were `signoff sim signoff/motmux.toml porramp --corner tt -j 1 --out build/work/por/ramp_after_tt`, then ss_cold and ff_hot, one corner at a time (schematic). Each took 227 to 242 s. The same commands with `--out build/work/por/ramp_before_tt` and so on, on the pwrctl of commit e90c4b6, gave the before figures.
+
+| Case | Corner | por_n low at 0.8 V, before | after | Release at VDD_SW (V), before | after | Release less VDD_SW at 90% (ns), after |
+|---|---|---|---|---|---|---|
+| VDD first, 1 us | tt | yes | yes | 1.084 | 1.174 | 71 |
+| VDD first, 1 us | ss_cold | yes | yes | 1.070 | 1.068 | 232 |
+| VDD first, 1 us | ff_hot | yes | yes | 0.828 | 1.036 | -106 |
+| VDD first, 100 us | tt | no | yes | 0.800 | 0.930 | -11,781 |
+| VDD first, 100 us | ss_cold | yes | yes | 0.951 | 1.038 | 282 |
+| VDD first, 100 us | ff_hot | no | yes | 0.800 | 0.896 | -21,636 |
+| VDDA first, 1 us | tt | yes | yes | 0.938 | 1.068 | -9 |
+| VDDA first, 1 us | ss_cold | yes | yes | 1.025 | 1.069 | 89 |
+| VDDA first, 1 us | ff_hot | yes | yes | 0.843 | 1.029 | -115 |
+| VDDA first, 100 us | tt | no | yes | 0.800 | 0.917 | -13,290 |
+| VDDA first, 100 us | ss_cold | yes | yes | 0.852 | 0.891 | -7,164 |
+| VDDA first, 100 us | ff_hot | no | yes | 0.800 | 0.895 | -21,730 |
+
+After the change por_n was low from 0.1 V up to 0.8 V in every case, and it did not go low again after its release. Before it, por_n followed VDD_SW on the 100 us ramps at tt and ff_hot, with VDD first and with VDDA first, so it was already high at 0.8 V and the before column of the release shows 0.8 V. On the 100 us ramps por_n now releases at 0.89 to 0.93 V, where the detector trips, since the RC's delay of about 100 ns adds almost nothing on such a ramp. The exception is ss_cold with VDD first. There VDD_SW lags VDD by as much as 0.7 V through the switch, whose gate sits at 0 V without VDDA, and it rose from 0.90 V to 1.03 V within 0.3 us as the detector tripped and stopped drawing current, so por_n released at 1.04 V, after VDD_SW had reached 90%. In the other 100 us cases the release comes 7 to 22 us before VDD_SW reaches 90% of VDD, because the trip has to stay below the lowest VDD of 1.08 V. Both stand-in flip-flops read low at the release in every case, before and after, so that figure does not tell the two apart.
+
+The pwrctl bench (`signoff sim signoff/motmux.toml pwrctl --corner tt -j 1`, then ss_cold and ff_hot, schematic) gave these figures before and after.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| vddsw_up_ns | 11.5 | 11.4 | 25.0 | 24.9 | 7.35 | 7.42 |
+| por_release_ns, from VDD_SW at 90% | 77.3 | 82.7 | 93.2 | 108.0 | 62.8 | 64.6 |
+| por_assert_ns | 2.38 | 2.38 | 2.73 | 2.74 | 2.29 | 2.29 |
+| por_low_pulse_ns, 30 ns pd pulse | 115.9 | 120.9 | 144.5 | 158.3 | 97.5 | 99.1 |
+| ipd_na, power-down | 0.011 | 0.011 | 0.0010 | 0.0009 | 1.591 | 1.592 |
+
+The release now waits for the trip, near the end of VDD_SW's rise, so it is 1.8 to 14.8 ns later than before, although XR1 is 7% shorter. The wake bench at ss_cold (`signoff sim signoff/motmux.toml wake --corner ss_cold -j 1 --out build/work/por/wake`) gave 1595.1 ns for the wake-up row and 1 for pulse_restart, and the pd bench at ff_hot (`... pd --corner ff_hot ...`) gave 38.36 nA for pd_current and 1 for ready_isolation. The active bench at tt gave 218.6 uA for active_current and 1 for pulse_restart, and the function bench at tt 8 channels. These four benches ran with the buffer and the bias extracted and were not run on the unchanged pwrctl in this work. The README gives 1595 ns, 38.4 nA and 219 uA.
+
+Four hand runs, whose decks were not kept, support these figures (schematic). The detector's devices alone, with VDD_SW ramped over 100 us from a source, tripped at 0.914, 0.887 and 0.895 V (tt, ss_cold, ff_hot). With the kit's mismatch models, 40 seeds at each corner gave a mean and standard deviation of 0.909 and 0.022 V at tt, 0.883 and 0.021 V at ss_cold, and 0.890 and 0.022 V at ff_hot, with the lowest trip at 0.843 V and the highest at 0.950 V. pwrctl alone, awake with no load, drew 11.54 nA from VDD at ff_hot against 9.58 nA before (0.26 against 0.07 nA at tt), and the same from VDDA as before. VDD first over 1 ms, with the step capped at 20 ns and VDDA at 0 V, por_n was low at 0.8 V and released at 0.919, 1.026 and 0.893 V (tt, ss_cold, ff_hot).
 
 ## Sequencer testbench, reset test and flow
 
