@@ -27,14 +27,11 @@ XM13 VDD_SW pd_hv VDD VDD sg13_hv_pmos w=100u l=0.4u ng=20 $ 6 uA/um at Vsg 1.08
 XC1 VDD_SW VSS cap_cmim w=80u l=80u $ 9.6 pF, 0.2 pC per clock (3 uA at 16 MHz) droops it by 20 mV
 XM14 VDD_SW pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ empties VDD_SW within 30 ns, so no node of the sequencer floats
 
-* hold the reset release until VDD_SW is high enough for the sequencer's flip-flops
-* XM34 (thick oxide, gate on VDD_SW) pulls det_s down against XM30's current (thin oxide, gate
-* on 0.6 of VDD_SW), which the mirror XM32 and XM33 copies onto det_s. The two oxides'
-* thresholds differ by nearly the same amount at every corner, so XM34 wins once VDD_SW passes
-* about 0.9 V at tt, ss_cold and ff_hot alike, however slowly VDD_SW rises. det_hold then falls,
-* cuts the divider and XM30, so no current flows after the trip, and XM44 starts the RC. Until
-* then XC2 stays empty and por_n low. The thin-oxide devices decide the state below the trip,
-* XC3 to XC5 set it on a fast rise, and pd_hv empties the nodes in power-down.
+* hold the reset release until VDD_SW passes about 0.9 V
+* XM34 (thick oxide, gate on VDD_SW) pulls det_s down against XM30's mirrored current (thin
+* oxide, gate on 0.6 of VDD_SW). The two thresholds track over the corners, so the trip stays
+* near 0.9 V however slowly VDD_SW rises. After the trip det_hold cuts the divider and XM30 and
+* XM44 starts the RC. pd_hv empties the detector in power-down.
 XR2 VDD_SW det_tap VSS rppd w=0.5u l=120u $ upper part of the divider, 155 kOhm in all at tt, about 6 uA until the trip
 XR3 det_tap det_xd VSS rppd w=0.5u l=185u $ lower part, det_tap at 0.6 of VDD_SW, the ratio that sets the trip near 0.9 V
 XM29 det_xd det_hold VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2 $ cuts the divider after the trip, thick oxide leaks far less than thin at 105 C
