@@ -93,7 +93,7 @@ The input range is 0.3 V to VDDA-0.3 V. Every figure below assumes a source of 1
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit 7f1cef4, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
+Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit e424e39, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
 
 - core: the whole channel, with the buffer and the bias as their extracted layouts and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
 - extracted: the buffer and the bias alone, as their extracted layouts
@@ -136,12 +136,12 @@ The sequencer's figures come from the same run. The routed sequencer is timed at
 Power-up
 --------
 
-Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. Do not leave pd low during the ramp, because with VDD first over 100 us at ff_hot the power-on reset did not assert (see Open items). If pd cannot be held high, hold rst_n low until VDD is up. That case was not simulated.
+Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. That bench ran before pwrctl's power-on reset gained its level detector. With pd low, the power-on reset now holds the sequencer in reset until VDD_SW passes about 0.9 V (0.89 V to 1.04 V over the three corners and both supply orders on 1 us and 100 us ramps, in the porramp bench of Recorded runs, section Power-on reset on slow supply ramps, schematic). On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
 
 Wake-up and the wake count
 --------------------------
 
-Release pd with the clock running. pwrctl switches the sequencer's supply VDD_SW on and holds the sequencer in reset until VDD_SW is up, about 60 ns to 95 ns after pd falls. The sequencer then synchronises pd in two flip-flops, raises en to start the bias and the buffer, and counts wake_cycles clock cycles. At the count it closes the selected switch, opens the park switch and raises ready on the next clock edge. The default count of 8 gives 500 ns at 16 MHz, in which the bias starts (at most 102 ns) and the buffer powers up. The wake-up figure in the table runs from the falling edge of pd until out is within 1 mV of the selected input. A shorter count shortens the wake-up only while the bias and the buffer still settle within it, which is not characterised.
+Release pd with the clock running. pwrctl switches the sequencer's supply VDD_SW on within 7 ns to 25 ns and holds the sequencer in reset for 65 ns to 108 ns more (the pwrctl bench in Recorded runs, section Power-on reset on slow supply ramps, schematic). The sequencer then synchronises pd in two flip-flops, raises en to start the bias and the buffer, and counts wake_cycles clock cycles. At the count it closes the selected switch, opens the park switch and raises ready on the next clock edge. The default count of 8 gives 500 ns at 16 MHz, in which the bias starts (at most 102 ns) and the buffer powers up. The wake-up figure in the table runs from the falling edge of pd until out is within 1 mV of the selected input. A shorter count shortens the wake-up only while the bias and the buffer still settle within it, which is not characterised.
 
 Channel selection and ready
 ---------------------------
@@ -178,7 +178,7 @@ The 30-seed offset row estimates three sigma to about 1 mV, so the offset bench 
 Distortion against frequency and amplitude
 ------------------------------------------
 
-The Verilog-A model (`model/motmux.va`) carries the long spectra. Its parameters are fitted at each corner to the blocks of that corner, and its THD agrees with the transistors' within 0.31 dB at 10 kHz and 2.4 Vpp in the run above. `make spectra` ran the fitted model on commit 899672e (Recorded runs, section Long spectra of the model). The THD at 2.4 Vpp is -99.5 dBc to -87.8 dBc at 1 kHz and rises by about 6 dB an octave above 20 kHz, to -65.1 dBc at 100 kHz (ss_cold). Over amplitude at 10 kHz it is -82.8 dBc or lower from 0.5 Vpp to 2.8 Vpp. At 2.8 Vpp the input passes the fitted range at tt and ss_cold, so those two figures are extrapolations.
+The Verilog-A model (`model/motmux.va`) carries the long spectra. Its parameters are fitted at each corner to the blocks of that corner, and its THD agrees with the transistors' within 0.30 dB at 10 kHz and 2.4 Vpp in the run above. `make spectra` ran the fitted model on commit 899672e (Recorded runs, section Long spectra of the model). The THD at 2.4 Vpp is -99.5 dBc to -87.8 dBc at 1 kHz and rises by about 6 dB an octave above 20 kHz, to -65.1 dBc at 100 kHz (ss_cold). Over amplitude at 10 kHz it is -82.8 dBc or lower from 0.5 Vpp to 2.8 Vpp. At 2.8 Vpp the input passes the fitted range at tt and ss_cold, so those two figures are extrapolations.
 
 Channel model
 -------------
@@ -217,9 +217,8 @@ It was fitted from 0.3 V to VDDA-0.3 V, and outside that range each polynomial g
 Open items
 ----------
 
-These are not met, and are listed in signoff/pending with their reasons:
+This is not met, and is listed in signoff/pending with its reason:
 
-- With VDD ramped first over 100 us at ff_hot and pd low, the power-on reset follows VDD_SW and never asserts, so the sequencer starts from an undefined state. Hold pd high until both supplies are up.
 - At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 20.4% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there.
 
 Figures

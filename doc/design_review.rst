@@ -63,8 +63,9 @@ covers each case, or says why there is none yet.
        requires pd high until both supplies are up.
      - Power-up bench outside CI (make powerup), in Recorded runs, section
        Power-up in either supply order. With VDD first on a slow ramp and
-       pd low the power-on reset does not assert, which is listed as
-       pending.
+       pd low the power-on reset did not assert. pwrctl now holds it until
+       VDD_SW passes about 0.9 V, shown by the porramp bench in Recorded
+       runs, section Power-on reset on slow supply ramps.
    * - R6
      - pd asserted in ON with the input at 2.7 V closes the park switch while
        the channel is still closed, drawing about 0.9 mA from the pad.

@@ -60,7 +60,7 @@ The rules bench finds no violation of LU.b or of the wide-metal spacing rules on
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the power-up case with a slow VDD and pd low and the gm flatness at one supply crossing. Those are the project's own rows, which CI prints.
+All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the gm flatness at one supply crossing, a row of the project's own, which CI prints.
 
 ### How the benches run the sequencer
 
@@ -157,7 +157,7 @@ make demo    # the whole channel at typical, each channel's error against its in
 make test    # logic netlist, layouts, model, Python tests, signoff on every configuration side by side, the pending list
 ```
 
-Four longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, `make powerup` ramps the supplies in both orders, and `make spectra` runs the model's long spectra.
+Five longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, `make powerup` ramps the supplies in both orders, `signoff sim signoff/motmux.toml porramp --corner C` ramps VDD slowly with pd low, and `make spectra` runs the model's long spectra.
 
 `make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make tb` runs the sequencer's testbench and reset test in Icarus on its RTL and on that netlist, and `make flow` places and routes the same netlist with the stock OpenROAD flow (`make sequencer_layout` then draws `doc/sequencer_layout.png`). `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
 
