@@ -93,7 +93,7 @@ The input range is 0.3 V to VDDA-0.3 V. Every figure below assumes a source of 1
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit e424e39, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
+Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit 925d049, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
 
 - core: the whole channel, with the buffer and the bias as their extracted layouts and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
 - extracted: the buffer and the bias alone, as their extracted layouts
@@ -136,7 +136,7 @@ The sequencer's figures come from the same run. The routed sequencer is timed at
 Power-up
 --------
 
-Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. That bench ran before pwrctl's power-on reset gained its level detector. With pd low, the power-on reset now holds the sequencer in reset until VDD_SW passes about 0.9 V (0.89 V to 1.04 V over the three corners and both supply orders on 1 us and 100 us ramps, in the porramp bench of Recorded runs, section Power-on reset on slow supply ramps, schematic). On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
+Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. That bench ran before pwrctl's power-on reset gained its level detector. With pd low, the power-on reset now holds the sequencer in reset until VDD_SW passes about 0.9 V (it released at 0.89 V to 1.17 V over the three corners and both supply orders on 1 us and 100 us ramps, in the porramp bench of Recorded runs, section Power-on reset on slow supply ramps, schematic). On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
 
 Wake-up and the wake count
 --------------------------
@@ -148,7 +148,7 @@ Channel selection and ready
 
 sel is sampled on the rising clock edge. On the edge that registers a new sel, the old switch opens within a few nanoseconds and the new one closes after its level shifter's turn-on delay, so the two are never closed together (the break-before-make gap in the table). ready drops for that one clock cycle and returns on the next edge, once the new switch is closed.
 
-ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (674 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
+ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (675 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
 
 Power-down
 ----------
@@ -158,7 +158,7 @@ Raise pd at any time. pd resets the sequencer asynchronously, so the switch open
 Input disturbance and charge
 ----------------------------
 
-The mux node holds about 1.05 pF, and the selected T-switch adds its own channel charge. At a channel change the newly selected input must charge both from the old channel's level, so the new source delivers about 2.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1.3 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
+The mux node holds about 1.05 pF. At a channel change the newly selected input must charge it from the old channel's level, so the new source delivers about 2.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1.3 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
 
 Injection below VSS on an unselected pad
 ----------------------------------------

@@ -17,15 +17,15 @@ The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the op
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 07b8284, in which the buffer and the bias run as their extracted layouts in every bench and each tgate is a T-switch. Against the run of commit 7f1cef4, with single transmission gates, the settling moved from 680 to 674 ns, the wake-up from 1595 to 1596 ns, the power-down current from 38.4 to 62.5 nA, the model's agreement from 0.31 to 0.30 dB and its worst on-resistance from 327 to 329 Ohm, and every other figure in the table is the same at the digits shown. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 925d049, in which the buffer and the bias run as their extracted layouts in every bench, each tgate is a T-switch and pwrctl's power-on reset has its level detector. Against the run of commit 7f1cef4, with single transmission gates and the old reset, the settling moved from 680 to 675 ns, the wake-up from 1595 to 1592 ns (part of it from the wake bench's uncapped step), the power-down current from 38.4 to 62.5 nA, the model's agreement from 0.31 to 0.30 dB and its worst on-resistance from 327 to 329 Ohm, and every other figure in the table is the same at the digits shown. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Schematic | Extracted | View | Worst at |
 |---|---|---|---|---|---|
 | THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -83.8 dBc | -83.8 dBc | channel | ff_hot |
 | THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | -64.7 dBc | extracted | ss_cold |
-| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | 674 ns | channel | ss_cold |
+| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | 675 ns | channel | ss_cold |
 | Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | -84.3 dB | channel | ss_cold |
-| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | 1596 ns | channel | ss_cold |
+| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | 1592 ns | channel | ss_cold |
 | Power-down current, clock running | 200 nA | 33.7 nA | 62.5 nA | channel | ff_hot |
 | Active current | 500 uA | 221 uA | 219 uA | channel | tt only |
 | Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | 6.27 mV | extracted | ff_hot, 2.7 V |
@@ -90,7 +90,7 @@ The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that 
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-26 on commit 07b8284 took 118.7 CPU-minutes and 23.2 minutes on 8 cores, as `.ci/run` prints at its end. One or two other ngspice runs shared the machine during it. The run on commit 7f1cef4, before the T-switch and with nothing else running, took 116.3 CPU-minutes and 19.9 minutes. The T-switch's five devices a channel lengthen the whole-circuit benches most (function from about 520 to 715 s a corner, active from 550 to 707 s), and the offset bench gave back about a third of its time with KLU and an uncapped step. The model bench takes 35 to 61 s a corner and its planted fault about 30 s a corner. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores, because a CI machine may have only two cores and CI stops at 120 minutes, so the margin is small. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit 925d049 took 119.1 CPU-minutes and 20.9 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The run on commit 7f1cef4, before the T-switch and the reset's level detector, took 116.3 CPU-minutes and 19.9 minutes. The T-switch's five devices a channel and the detector lengthen the whole-circuit benches (function from about 520 to 600 s a corner). The offset bench gave back about a third of its time with KLU and an uncapped step, and the wake bench a third with an uncapped step. The model bench takes about 38 s a corner and its planted fault about 30 s a corner. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores, because a CI machine may have only two cores and CI stops at 120 minutes, so the margin is under one CPU-minute. Each bench's time at each corner is in Recorded runs, section Bench times.
 
 ## Drawn blocks
 

@@ -184,24 +184,24 @@ The clean-clone CI run of 2026-12-26 on commit 3012162 (`.ci/run`, 113.9 CPU-min
 | buffer | stability | 1 | 164 | 169 | 170 |
 | bias | startup | 1 | 7 | 6 | 7 |
 
-The run of commit 7f1cef4 (116.3 CPU-minutes, 19.9 minutes) gave each of these times within 15% and added the model bench, at 33, 39 and 34 s (tt, ss_cold, ff_hot), and its planted fault, at 30 to 31 s a corner. The run of commit 07b8284 (118.7 CPU-minutes, 23.2 minutes, with one or two other ngspice runs on the machine) has the T-switch, the injection bench and the faster offset bench. Its times were, in seconds at tt, ss_cold and ff_hot:
+The run of commit 7f1cef4 (116.3 CPU-minutes, 19.9 minutes) gave each of these times within 15% and added the model bench, at 33, 39 and 34 s (tt, ss_cold, ff_hot), and its planted fault, at 30 to 31 s a corner. The run of commit 925d049 (119.1 CPU-minutes, 20.9 minutes, nothing else running) has the T-switch, pwrctl's level detector, the injection bench and the uncapped offset and wake benches. Its times were:
 
 | Configuration | Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|---|---|
-| motmux | function | 1 | 717 | 712 | 716 |
-| motmux | active | 1 | 707 | not run | not run |
-| motmux | wake | 1 | 376 | 339 | 362 |
-| motmux | pd | 1 | 206 | 198 | 212 |
-| motmux | thd | 1 | 104 | 108 | 100 |
-| motmux | xtalk | 1 | 94 | 100 | 82 |
-| motmux | settle | 1 | 81 | 92 | 84 |
-| motmux | stability | 1 | 114 | 118 | 131 |
-| motmux | offset | 150 | 332 | 315 | 262 |
-| motmux | bufthd | 30 | 272 | 241 | 226 |
-| motmux | model | 1 | 35 | 50 | 61 |
-| motmux | injection | 1 | 3 | 5 | 4 |
+| motmux | function | 1 | 607 | 611 | 587 |
+| motmux | active | 1 | 577 | not run | not run |
+| motmux | wake | 1 | 326 | 311 | 319 |
+| motmux | pd | 1 | 194 | 174 | 190 |
+| motmux | thd | 1 | 91 | 109 | 97 |
+| motmux | xtalk | 1 | 84 | 91 | 85 |
+| motmux | settle | 1 | 70 | 80 | 69 |
+| motmux | stability | 1 | 94 | 98 | 109 |
+| motmux | offset | 150 | 292 | 279 | 293 |
+| motmux | bufthd | 30 | 195 | 206 | 197 |
+| motmux | model | 1 | 38 | 37 | 38 |
+| motmux | injection | 1 | 2 | 4 | 4 |
 
-The benches that hold no tgate (stability, bufthd) also ran 10% to 40% longer than in the run of commit 7f1cef4, which shows how much the other runs on the machine slowed this one. The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
+The runs of commits 07b8284 (118.7 CPU-minutes) and e424e39 (126.1 CPU-minutes) had other ngspice runs beside them on the machine, and their benches ran 10% to 40% longer. The logic and flow benches run once, with no corner. The rules bench takes under a second. The faults check took 154 s, most of it the logic bench under its planted fault.
 
 Before the blocks were drawn, the clean-clone CI run of 2026-12-25 on commit 218583d took 59.4 CPU-minutes and 10.2 minutes, with function at about 360 s a corner and wake at 180 to 227 s. The first cut's run took 280 CPU-minutes, with function at 30 minutes and wake at 45 minutes at ss_cold alone.
 
@@ -304,6 +304,22 @@ The following changes were then compared on those copies, and each was taken bec
 | stability | KLU | 72.7888 deg, gbw 7.31 to 7.79 MHz | the same to the last digit printed |
 | wake | KLU | wake_ns 1332.72 | 1332.70 |
 | pd | KLU | ipd_na 21.9417 | 21.9416 |
+
+With the T-switch and pwrctl's level detector (commit e424e39) CI took 126.1 CPU-minutes, because the wake and pd benches ran about 20% longer. The wake bench's decks of that run were then rerun by hand without ngspice's default limit of the step to the 1 ns print step. Each run took two thirds of the CPU time (274 to 287 s against 412 to 422 s of wall time in CI), and every window came a few nanoseconds earlier, so the wake bench now runs that way. An earlier comparison, before these changes, had kept the limit because the settling figures moved by up to 2.5 ns at ss_cold.
+
+| Corner | Window | With the 1 ns limit (ns) | Without (ns) |
+|---|---|---|---|
+| tt | wake_high_ns | 1326.87 | 1321.99 |
+| tt | pulse_wake_ns | 1332.67 | 1329.97 |
+| tt | wake_low_ns | 914.70 | 909.25 |
+| ss_cold | wake_high_ns | 1595.07 | 1592.30 |
+| ss_cold | pulse_wake_ns | 1417.68 | 1408.52 |
+| ss_cold | wake_low_ns | 940.04 | 933.01 |
+| ff_hot | wake_high_ns | 1161.71 | 1156.02 |
+| ff_hot | pulse_wake_ns | 1120.87 | 1118.93 |
+| ff_hot | wake_low_ns | 847.71 | 844.16 |
+
+pulse_restart stayed 1 at every corner. Uncapping the step of the function and active benches, or dropping their trtol=1, was also tried on copies of the same run. Every copy stopped early, with 'timestep too small' or before 1.55 us without a message, so both benches keep their settings.
 
 Once the model bench had been added (commit 7f1cef4, 116.3 CPU-minutes), the offset bench's decks of that run were compared in the same way, one at a time. With KLU and without ngspice's default limit of the step to the print step (`set nostepsizelimit`), the offsets of ff_hot 0.3 V sample 9, ss_cold 2.7 V sample 5, tt 1.65 V sample 3, ss_cold 1.65 V sample 26 and ff_hot 2.7 V sample 1 stayed at 3.3635, -0.253, -1.427, -1.149 and -1.936 mV, and a run's CPU time fell from 2.4 to 2.7 s to 1.35 to 1.6 s. The offset bench now runs that way.
 
