@@ -28,8 +28,9 @@ covers each case, or says why there is none yet.
        0.3 V to VDDA-0.3 V. The model's bandwidth is a function of the input
        level.
      - stability bench over every input level (gm flatness printed), thd
-       row.
-       The model_agreement row is not built yet.
+       row, and the model_agreement row (0.11 to 0.30 dB in the clean-clone
+       CI run of commit 925d049), whose model fits the loop bandwidth at 21
+       input levels.
    * - R2
      - The sequencer's kit flip-flops leak 14 to 20 nA each at ff_hot, so an
        always-on sequencer alone exceeds the 200 nA power-down limit.
