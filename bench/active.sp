@@ -1,5 +1,6 @@
 motmux active supply current and pd pulse restart
 .include harness.sp
+.include ../circuit/motmux_seq.sp
 
 * The kit's MOS models stop with 'timestep too small' at ss_cold on the first clock
 * edges while VDD_SW rises, unless the truncation error is tightened (trtol=1), so it

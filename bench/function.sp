@@ -1,5 +1,6 @@
 motmux function: wake, then select each channel in turn
 .include harness.sp
+.include ../circuit/motmux_seq.sp
 
 * The kit's MOS models stop with 'timestep too small' at ss_cold, on the first clock
 * edges while VDD_SW rises and on select edges, unless the truncation error is

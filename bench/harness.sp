@@ -1,4 +1,5 @@
 * bench rig around motmux
+.include sg13g2_stdcell.spice
 .include ../circuit/motmux.sp
 
 .subckt rig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src

@@ -1,5 +1,6 @@
 motmux power-up in both supply orders, whole circuit with its transistor sequencer
 .include harness.sp
+.include ../circuit/motmux_seq.sp
 .option trtol=1
 
 * case, set by alterparam before each run

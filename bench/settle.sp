@@ -1,5 +1,6 @@
 motmux settling: channel change from 0.3 V to 2.7 V
-.include channel_rig.sp
+.include harness.sp
+.include seq_static.sp
 
 * Factor with KLU. Under the global reltol the default Sparse 1.3 slews this step
 * about 70 ns early at ss_cold, and at reltol=1e-6 both solvers agree with KLU.
@@ -28,35 +29,46 @@ Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0)
 * with park low eight edges later at 885 ns, and ready_core on the next edge. The
 * change to channel 1 lands on the edge at 1572.5 ns, where the sequencer registers
 * a select that moved at 1557 ns, and both switch lines move on that one edge.
-* ready_core is low for that one clock cycle.
+* ready_core is low for that one clock cycle. The falling change back to channel 0
+* lands on the edge at 2697.5 ns, after the rising window's 1100 ns.
 Ven en_src 0 pwl(0 0 385n 0 386n {vdd_logic})
 Vpark park_src 0 pwl(0 0 100n {vdd_logic} 885n {vdd_logic} 886n 0)
-Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0)
-Vsw1 sw1_src 0 pwl(0 0 1572.5n 0 1573.5n {vdd_logic})
-Vsw_off sw_off 0 0
-Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0 1635n 0 1636n {vdd_logic})
+Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0 2697.5n 0 2698.5n {vdd_logic})
+Vsw1 sw1_src 0 pwl(0 0 1572.5n 0 1573.5n {vdd_logic} 2697.5n {vdd_logic} 2698.5n 0)
+Vsw2 sw2_src 0 0
+Vsw3 sw3_src 0 0
+Vsw4 sw4_src 0 0
+Vsw5 sw5_src 0 0
+Vsw6 sw6_src 0 0
+Vsw7 sw7_src 0 0
+Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic} 1572.5n {vdd_logic} 1573.5n 0 1635n 0 1636n {vdd_logic}
++ 2697.5n {vdd_logic} 2698.5n 0 2760n 0 2761n {vdd_logic})
 
-Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
-+ sw0_src sw1_src sw_off sw_off sw_off sw_off sw_off sw_off ready_src
-+ out ready VDDA VDD VDRV 0 channel_rig
+* hold the clock, reset and select inputs low
+Vhold hold 0 0
+
+Xrig src0 src1 src2 src3 src4 src5 src6 src7 hold hold pd_src hold hold hold
++ out ready VDDA VDD VDRV 0 rig
 
 .control
 set num_threads=1
-save v(out) v(src1) v(sw1_src) v(xrig.xchannel.on0) v(xrig.xchannel.on1)
+save v(out) v(src1) v(sw1_src) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.on1)
 + v(xrig.in0) v(xrig.in1) i(Vsrc0) i(Vsrc1)
-* Stop 1.5 us after the change, which leaves room for a settling time at the
-* 1000 ns limit and the measure's 100 ns hold.
-tran 1n 3.1u
+* The rising window runs 1.1 us, room for a settling time at the 1000 ns limit and
+* the measure's 100 ns hold. The falling change then runs 1 us.
+tran 1n 3.7u
 
 * start at the edge that moves the switch lines, and aim at the selected source
 meas tran start_s when v(sw1_src)=0.5 rise=1
 meas tran target_s find v(src1) at=1557n
+meas tran fall_s when v(sw1_src)=0.5 fall=1
 echo "start_s = $&start_s" > settle.marks
 echo "target_s = $&target_s" >> settle.marks
+echo "fall_s = $&fall_s" >> settle.marks
 
 * break-before-make gap between the two switches
-meas tran open_s when v(xrig.xchannel.on0)=1.5 fall=1 td=1557n
-meas tran close_s when v(xrig.xchannel.on1)=1.5 rise=1 td=1557n
+meas tran open_s when v(xrig.xdut.xchannel.on0)=1.5 fall=1 td=1557n
+meas tran close_s when v(xrig.xdut.xchannel.on1)=1.5 rise=1 td=1557n
 let bbm_gap = (close_s - open_s) * 1e9
 echo "bbm_gap_ns = $&bbm_gap"
 
@@ -74,6 +86,21 @@ echo "change_new_disturb_mv = $&change_new_disturb_mv"
 echo "change_old_disturb_mv = $&change_old_disturb_mv"
 echo "change_new_charge_pc = $&change_new_charge_pc"
 echo "change_old_charge_pc = $&change_old_charge_pc"
+
+* the same on the falling change back to channel 0
+meas tran fall_new_high max v(xrig.in0) from=2682n to=3697n
+meas tran fall_old_low min v(xrig.in1) from=2682n to=3697n
+meas tran fall_old_high max v(xrig.in1) from=2682n to=3697n
+meas tran fall_new_charge integ i(Vsrc0) from=2682n to=3697n
+meas tran fall_old_charge integ i(Vsrc1) from=2682n to=3697n
+let fall_new_disturb_mv = 1000 * (fall_new_high - 0.3)
+let fall_old_disturb_mv = 1000 * max(2.7 - fall_old_low, fall_old_high - 2.7)
+let fall_new_charge_pc = -1e12 * fall_new_charge
+let fall_old_charge_pc = -1e12 * fall_old_charge
+echo "fall_new_disturb_mv = $&fall_new_disturb_mv"
+echo "fall_old_disturb_mv = $&fall_old_disturb_mv"
+echo "fall_new_charge_pc = $&fall_new_charge_pc"
+echo "fall_old_charge_pc = $&fall_old_charge_pc"
 
 set wr_singlescale
 set wr_vecnames

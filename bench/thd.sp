@@ -1,5 +1,6 @@
 motmux distortion at 10 kHz, 2.4 Vpp at mid-supply
-.include channel_rig.sp
+.include harness.sp
+.include seq_static.sp
 
 * Tighten the tolerance for a small tone, and factor with KLU. At this reltol the
 * default Sparse 1.3 adds a second harmonic near -87 dBc that is not in the circuit.
@@ -31,12 +32,20 @@ Vpd pd_src 0 pwl(0 {vdd_logic} 150n {vdd_logic} 151n 0)
 Ven en_src 0 pwl(0 0 385n 0 386n {vdd_logic})
 Vpark park_src 0 pwl(0 0 100n {vdd_logic} 885n {vdd_logic} 886n 0)
 Vsw0 sw0_src 0 pwl(0 0 885n 0 886n {vdd_logic})
-Vsw_off sw_off 0 0
+Vsw1 sw1_src 0 0
+Vsw2 sw2_src 0 0
+Vsw3 sw3_src 0 0
+Vsw4 sw4_src 0 0
+Vsw5 sw5_src 0 0
+Vsw6 sw6_src 0 0
+Vsw7 sw7_src 0 0
 Vready ready_src 0 pwl(0 0 947.5n 0 948.5n {vdd_logic})
 
-Xrig src0 src1 src2 src3 src4 src5 src6 src7 pd_src en_src park_src
-+ sw0_src sw_off sw_off sw_off sw_off sw_off sw_off sw_off ready_src
-+ out ready VDDA VDD VDRV 0 channel_rig
+* hold the clock, reset and select inputs low
+Vhold hold 0 0
+
+Xrig src0 src1 src2 src3 src4 src5 src6 src7 hold hold pd_src hold hold hold
++ out ready VDDA VDD VDRV 0 rig
 
 .control
 set num_threads=1

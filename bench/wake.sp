@@ -1,5 +1,6 @@
 motmux wake-up from power-down with the clock running, sequencer as its synthesised netlist under d_cosim
-.include cosim_rig.sp
+.include harness.sp
+.include seq_cosim.sp
 
 * KLU gave the same figures as the default solver at tt on the extracted buffer,
 * in about 0.75 of the time
@@ -35,7 +36,7 @@ Vsel1 sel1_src 0 0
 Vsel2 sel2_src 0 0
 
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
-+ out ready VDDA VDD VDRV 0 cosim_rig
++ out ready VDDA VDD VDRV 0 rig
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * motmux top level
-.include sg13g2_stdcell.spice
-.include motmux_seq.sp
 .include channel.sp
 
+* The sequencer is instantiated here and defined by the bench: the kit-cell netlist
+* (motmux_seq.sp), its d_cosim wrapper, or a stand-in that holds its outputs, all
+* under the name motmux_seq with the generated netlist's ports.
 .subckt motmux in0 in1 in2 in3 in4 in5 in6 in7 out clk rst_n pd sel0 sel1 sel2
 + wake_cycles0 wake_cycles1 wake_cycles2 wake_cycles3 ready VDDA VDD VSS
 

@@ -129,19 +129,21 @@ def settle_time(time, values, start, band, stop=None, hold=100e-9):
     """Time from start until the waveform stays within band of its final value.
 
     The final value is the last sample at or before stop (default: the end of
-    the record). Returns (seconds, settled). A window that ends less than hold
-    after its last excursion has not shown that it settled, so its whole span is
-    returned with settled False.
+    the record). The waveform counts as settled at the first sample after its
+    last excursion, since it is still outside the band at the excursion's own
+    sample. Returns (seconds, settled). A window that ends less than hold after
+    that sample has not shown that it settled, so its whole span is returned
+    with settled False.
     """
     window = window_samples(time, values, start, stop)
     final = window[-1][1]
-    last_outside = start
-    for point, value in window:
+    settled_at = start
+    for index, (point, value) in enumerate(window):
         if abs(value - final) > band:
-            last_outside = point
-    if window[-1][0] - last_outside < hold:
+            settled_at = window[min(index + 1, len(window) - 1)][0]
+    if window[-1][0] - settled_at < hold:
         return window[-1][0] - start, False
-    return last_outside - start, True
+    return settled_at - start, True
 
 
 def window_samples(time, values, start, stop=None):

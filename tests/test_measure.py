@@ -110,6 +110,21 @@ def test_settle_falling_step():
     assert seconds == pytest.approx(tau * math.log(2.4 / 1e-3), rel=0.01)
 
 
+def test_settle_counts_from_the_sample_after_the_last_excursion():
+    time = [0.0, 10e-9, 20e-9, 30e-9, 40e-9, 200e-9]
+    values = [0.0, 1.0, 2.0, 2.69, 2.7, 2.7]
+    seconds, settled = measure.settle_time(time, values, 0.0, 1e-3)
+    assert settled
+    assert seconds == pytest.approx(40e-9)
+
+
+def test_settle_with_no_excursion_is_zero():
+    time = [0.0, 100e-9, 200e-9]
+    seconds, settled = measure.settle_time(time, [1.0, 1.0, 1.0], 0.0, 1e-3)
+    assert settled
+    assert seconds == 0.0
+
+
 def test_settle_reports_unsettled_record():
     time = uneven_time(1.2e-6, 12000)
     values = [2.7 - 2.4 * math.exp(-point / 400e-9) for point in time]
