@@ -53,7 +53,9 @@ Xrig src0 src1 src2 src3 src4 src5 src6 src7 hold hold pd_src hold hold hold
 .control
 set num_threads=1
 save v(out) v(src1) v(sw1_src) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.on1)
-+ v(xrig.in0) v(xrig.in1) i(Vsrc0) i(Vsrc1)
++ v(xrig.in0) v(xrig.in1) i(Vsrc0) i(Vsrc1) v(xrig.xdut.xchannel.mux) v(xrig.xdut.xchannel.xgate0.well)
++ @n.xrig.xdut.xchannel.xgate0.xmp1.nsg13_hv_pmos[ijs] @n.xrig.xdut.xchannel.xgate0.xmp1.nsg13_hv_pmos[ijd]
++ @n.xrig.xdut.xchannel.xgate0.xmp2.nsg13_hv_pmos[ijs] @n.xrig.xdut.xchannel.xgate0.xmp2.nsg13_hv_pmos[ijd]
 * The rising window runs 1.1 us, room for a settling time at the 1000 ns limit and
 * the measure's 100 ns hold. The falling change then runs 1 us.
 tran 1n 3.7u
@@ -101,6 +103,20 @@ echo "fall_new_disturb_mv = $&fall_new_disturb_mv"
 echo "fall_old_disturb_mv = $&fall_old_disturb_mv"
 echo "fall_new_charge_pc = $&fall_new_charge_pc"
 echo "fall_old_charge_pc = $&fall_old_charge_pc"
+
+* forward bias of the new channel's switch PMOS junctions on the falling change
+* The mux node is still high when the new well leaves VDDA for the low input. PSP's
+* junction currents are positive when forward-biased.
+let mux_over_well = v(xrig.xdut.xchannel.mux) - v(xrig.xdut.xchannel.xgate0.well)
+meas tran forward_v max mux_over_well from=2682n to=3697n
+meas tran junction_1s max @n.xrig.xdut.xchannel.xgate0.xmp1.nsg13_hv_pmos[ijs] from=2682n to=3697n
+meas tran junction_1d max @n.xrig.xdut.xchannel.xgate0.xmp1.nsg13_hv_pmos[ijd] from=2682n to=3697n
+meas tran junction_2s max @n.xrig.xdut.xchannel.xgate0.xmp2.nsg13_hv_pmos[ijs] from=2682n to=3697n
+meas tran junction_2d max @n.xrig.xdut.xchannel.xgate0.xmp2.nsg13_hv_pmos[ijd] from=2682n to=3697n
+let fall_junction_forward_mv = 1000 * forward_v
+let fall_junction_peak_na = 1e9 * max(max(junction_1s, junction_1d), max(junction_2s, junction_2d))
+echo "fall_junction_forward_mv = $&fall_junction_forward_mv"
+echo "fall_junction_peak_na = $&fall_junction_peak_na"
 
 set wr_singlescale
 set wr_vecnames

@@ -207,9 +207,9 @@ It was fitted from 0.3 V to VDDA-0.3 V, and outside that range each polynomial g
    * - Loop bandwidth, lowest over the input range
      - at least 5.9 MHz
      - Settling to 1 mV of a 2.4 V step takes 7.8 time constants, which must fit in the 210 ns that the 1 us limit leaves after 40 ns of logic and 750 ns of slew.
-   * - Slew rate, rising and falling, 30% to 70% of the step
+   * - Slew rate, rising and falling, between 30% and 70% of a step from 0.3 V to VDDA-0.3 V
      - at least 3.2 V/us
-     - A 2.4 V step must slew within the 750 ns of the settling budget.
+     - The 0.3 V to 2.7 V channel change of the settling limit must slew within the 750 ns of the settling budget.
    * - Systematic offset at mid-supply
      - -1 mV to 1 mV
      - A ninth of the 9 mV offset limit, which leaves the rest to mismatch.

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,25 +91,38 @@ def simulate(folder, name, binary, arguments, names):
     return figures
 
 
+def run_view(folder, view, sources):
+    """The testbench and the reset test on one view of the sequencer."""
+    print(f"logic: testbench on the {view}", file=sys.stderr, flush=True)
+    binary = compile_bench(folder, f"{view}_bench", BENCH, sources)
+    bench = simulate(folder, f"{view}_bench", binary, [f"+seed={SEED}"], ["failures", "compared", "restarts", "wake_max_ns"])
+
+    print(f"logic: reset test on the {view}", file=sys.stderr, flush=True)
+    binary = compile_bench(folder, f"{view}_reset", RESET_BENCH, sources)
+    resets = [simulate(folder, f"{view}_reset_{source}", binary, [f"+seed={SEED}", f"+reset={source}"],
+                       ["reset_unknowns", "reset_samples"])
+              for source in RESET_SOURCES]
+    return bench, resets
+
+
 def run_all(folder):
     figures = {"failures": 0, "reset_unknowns": 0, "reset_samples": 0, "compared": 0}
     wake = []
-    for view, sources in views().items():
-        print(f"logic: testbench on the {view}", file=sys.stderr, flush=True)
-        binary = compile_bench(folder, f"{view}_bench", BENCH, sources)
-        bench = simulate(folder, f"{view}_bench", binary, [f"+seed={SEED}"], ["failures", "compared", "restarts", "wake_max_ns"])
+
+    # run the two views side by side, since each is one Icarus process at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {view: pool.submit(run_view, folder, view, sources) for view, sources in views().items()}
+        results = {view: job.result() for view, job in jobs.items()}
+
+    for view, (bench, resets) in results.items():
         figures[f"{view}_failures"] = bench["failures"]
         figures[f"{view}_restarts"] = bench["restarts"]
         figures["failures"] += bench["failures"]
         figures["compared"] += bench["compared"]
         wake.append(bench["wake_max_ns"])
-
-        print(f"logic: reset test on the {view}", file=sys.stderr, flush=True)
-        binary = compile_bench(folder, f"{view}_reset", RESET_BENCH, sources)
-        for source in RESET_SOURCES:
-            reset = simulate(folder, f"{view}_reset_{source}", binary, [f"+seed={SEED}", f"+reset={source}"],
-                             ["reset_unknowns", "reset_samples"])
-            figures[f"{view}_reset_unknowns"] = figures.get(f"{view}_reset_unknowns", 0) + reset["reset_unknowns"]
+        figures[f"{view}_reset_unknowns"] = 0
+        for reset in resets:
+            figures[f"{view}_reset_unknowns"] += reset["reset_unknowns"]
             figures["reset_unknowns"] += reset["reset_unknowns"]
             figures["reset_samples"] += reset["reset_samples"]
     figures["wake_max_ns"] = max(wake)

@@ -41,7 +41,7 @@ Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lo
 | Model's switch on-resistance at mid-supply | 300 Ohm | not built | 232 Ohm | model | ss_cold |
 | Model's switch on-resistance, worst over 0.3 V to VDDA-0.3 V | 340 Ohm | not built | 329 Ohm | model | ff_hot |
 | Model's loop bandwidth, lowest over 0.3 V to VDDA-0.3 V | 5.9 MHz | not built | 6.23 MHz | model | ss_cold |
-| Model's rising and falling slew rate | 3.2 V/us | not built | 3.47 and 4.20 V/us | model | ss_cold |
+| Model's rising and falling slew rate, between 30% and 70% of a step from 0.3 V to VDDA-0.3 V | 3.2 V/us | not built | 3.47 and 4.20 V/us | model | ss_cold |
 | Model's systematic offset at mid-supply | -1 to 1 mV | not built | 0.023 mV | model | ss_cold |
 | Sequencer testbench failures, RTL and netlist | 0 | 0 | 0 | logic | |
 | Unknown outputs after reset, RTL and netlist | 0 | 0 | 0 | logic | |
