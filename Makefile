@@ -11,12 +11,17 @@ CELLS_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 
 all: logic sizing model
 
-# draw the buffer and the bias from the kit's PCells
-layout: build/layout/buffer.gds build/layout/bias.gds
+# draw the buffer and the bias from the kit's PCells, and merge the fingers of their extraction
+layout: build/layout/buffer.gds build/layout/bias.gds build/layout/buffer.spice build/layout/bias.spice
 
 build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd output=$@ -r $<
+
+# The configurations simulate the merged netlist, so merged= sets it aside to get Magic's own.
+build/layout/%.spice: build/layout/%.gds circuit/%.sp layout/merge.py
+	signoff extract -D merged= signoff/motmux.toml $* --to build/extracted
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # compile the channel model for ngspice
 model: build/model/motmux.osdi
