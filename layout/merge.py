@@ -221,9 +221,9 @@ def merge(netlist):
         if not one.shorted():
             groups.setdefault(one.key(), []).append(one)
 
-    # Write each drawn device as its fingers in parallel (m), each with the group's mean
-    # junctions. The kit's ng multiplies the gate and bulk resistances by the finger count
-    # once more, so a device with ng in place of m departs from its fingers' capacitances.
+    # Write each drawn device as copies of one finger (m), each with the group's mean junctions.
+    # The kit's device with ng in place of m draws the same current as its fingers but splits
+    # its bulk capacitance otherwise between drain and source, so only m stays equal to them.
     lines_at = {}
     devices = 0
     for group in groups.values():

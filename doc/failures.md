@@ -67,6 +67,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **thd_mismatch missed at 30 seeds on the schematic after the bias was split.** Drawing XM2 as four units and XR1 as four bars gave each unit its own mismatch draw and added 210 Ohm of bar ends, which lowers the bias current by about 1.4%. The schematic buffer and bias then gave -61.55 dBc at ss_cold over 30 seeds (limit -62), and -64.1 dBc over 100 seeds, whose first 30 are those of the 30-seed run. The row is judged on the extracted buffer and bias, where it gave -64.7 dBc at ss_cold over 30 seeds. The row has about 2 dB of margin, which is of the order of the 30-seed estimate's own spread.
 
+**A merged device written with ng departed from its fingers.** Magic's extraction gives every finger as a device of its own, and the netlist that the benches simulate now merges the fingers of each drawn device. Written as one kit device of the summed width with ng fingers, a device drew the same current as its fingers, to 1e-8, but split its bulk capacitance otherwise between drain and source. Against its ten fingers, one entry of the capacitance matrix was off by 22% of the largest entry for a unit of XMPO (4.68/0.4 um fingers) and by 2.6% for a unit of the NMOS input pair. The merge now writes each drawn device as m copies of one finger with the fingers' mean junction areas and perimeters, which matches the fingers within 0.01% of the largest entry. Note that the schematics, which give ng, keep the other split.
+
 ## Channel model
 
 **The model missed the fifth to ninth harmonics.** With the loop bandwidth fitted at 9 input levels by a polynomial of degree 4, the model bench at tt gave -88.7 dBc on the model against -85.9 dBc on the transistors, 2.75 dB apart. The extracted buffer's loop bandwidth is 7.35 to 7.5 MHz over most of the range and rises to 8.24 MHz over about 0.6 V around 1.8 V, where both input pairs conduct. The coarse fit flattened that bump, which carries most of the transistors' H5 to H9 (30, 12, 21, 13 and 12 uV), and the model gave 9, 6, 0.8, 1.7 and 0.03 uV. The bench now fits the bandwidth at 21 levels with a polynomial of degree 10, and the model gave -86.1 dBc at tt (0.14 dB from the transistors) with each of those harmonics within 2.5 uV of the transistors'.
