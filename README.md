@@ -64,13 +64,17 @@ All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the 
 
 ### How the benches run the sequencer
 
-| Bench | Sequencer |
+Every whole-circuit bench simulates `circuit/motmux.sp` through the one rig in `bench/harness.sp`. The top level instantiates the sequencer as the subcircuit motmux_seq, which the bench supplies in one of three forms with the same ports.
+
+| Bench | motmux_seq |
 |---|---|
-| function, active | synthesised netlist as kit-cell transistors |
-| wake, pd | synthesised netlist in Icarus under ngspice's d_cosim, its outputs through kit buffers on VDD_SW |
-| thd, xtalk, settle | not acting during the measurement, so kit buffers on VDD_SW drive the shifters in the sequencer's order |
+| function, active, pdcells, powerup | `circuit/motmux_seq.sp`, the synthesised netlist as kit-cell transistors |
+| wake, pd | `bench/seq_cosim.sp`, the same netlist in Icarus under ngspice's d_cosim, its outputs through kit buffers on VDD_SW |
+| thd, xtalk, settle | `bench/seq_static.sp`, kit buffers on VDD_SW that the bench drives in the sequencer's order, since the clock is stopped once ready is high |
 | logic | RTL and synthesised netlist in Icarus, around a behavioural model of the channel |
 | flow | synthesised netlist, placed and routed by the stock OpenROAD flow |
+
+Under d_cosim and in the stand-in, the sequencer's flip-flops draw no supply current. The pdcells bench therefore holds the current from VDD in power-down with the kit-cell sequencer and the clock running, which fails if the sequencer is powered in power-down.
 
 ### The sequencer's own checks
 
@@ -94,7 +98,7 @@ The clean-clone CI run of 2026-12-26 on commit 925d049 took 119.1 CPU-minutes an
 
 ## Drawn blocks
 
-The buffer and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1), and each script places every wire and via itself. `make layout` writes `build/layout/buffer.gds` and `build/layout/bias.gds`. Every channel and whole-circuit bench of `signoff/motmux.toml` simulates their extracted netlists, and `signoff/buffer.toml` and `signoff/bias.toml` sign off their DRC, LVS, extraction and their own rows (stability and start-up) at tt, ss_cold and ff_hot.
+The buffer and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1), and each script places every wire and via itself. `make layout` writes `build/layout/buffer.gds` and `build/layout/bias.gds`, extracts each with `signoff extract`, and merges the fingers of each drawn device in Magic's netlist with `layout/merge.py` into `build/layout/buffer.spice` and `build/layout/bias.spice`. Magic extracts each finger as a device of its own (185 MOS in the buffer and 23 in the bias, against 54 and 15 in the schematics), which ngspice pays for in every bench. The merged netlist has the schematic's devices, each written as m copies of one finger with the fingers' mean junction areas, and every capacitance of Magic's netlist. A device written as one wide transistor with ng fingers carries the same current but splits its bulk capacitance between drain and source differently from the drawn fingers, by up to 22% of the largest entry for a unit of the output stage. signoff signs off on the merged netlists (`extracted` in each configuration), which must match the schematic and keep Magic's capacitance. `-D merged=` on `signoff run` or `signoff sim` takes Magic's own netlist instead. Every channel and whole-circuit bench of `signoff/motmux.toml` simulates their extracted netlists, and `signoff/buffer.toml` and `signoff/bias.toml` sign off their DRC, LVS, extraction and their own rows (stability and start-up) at tt, ss_cold and ff_hot.
 
 The bias has three rows. The beta multiplier's pair is drawn as a dummy, XM2A, XM2B, XM1, XM2C, XM2D and a dummy, with XR1's four series bars directly below it. The mirror NMOS and the start-up devices form a second NMOS row, and the PMOS mirrors and clamps a row in one NWell. A ptap ring surrounds the NMOS group and an ntap ring the PMOS group.
 
