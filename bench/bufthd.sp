@@ -15,6 +15,9 @@ Xbias en en_b ibn ibp VDDA 0 bias
 Xbuf inp out out en en_b park ibn ibp VDDA 0 buffer
 Cload out 0 5p
 
+* factor with KLU
+.option klu
+
 .control
 set num_threads=1
 set nfreqs=15

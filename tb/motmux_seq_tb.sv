@@ -24,6 +24,7 @@ module motmux_seq_tb;
     // a restart must finish within the longest count and the power-on reset
     localparam real RESTART_LIMIT_NS = 2500.0;
     localparam int MESSAGES = 20;
+    localparam int FAILURE_LIMIT = 100;
 
     integer seed;
     integer cycles;
@@ -345,8 +346,9 @@ module motmux_seq_tb;
         clear_edge();
         pd = 1'b0;
 
+        // stop early once a run has clearly failed, since more failures add nothing
         stop_at = cycles * CLOCK_NS;
-        while ($realtime < stop_at) begin
+        while ($realtime < stop_at && failures < FAILURE_LIMIT) begin
             choice = pick(0, 99);
             if (choice < 12) pulse_pd();
             else if (choice < 22) power_down();
@@ -356,7 +358,9 @@ module motmux_seq_tb;
             if (choice >= 12 && choice < 22 && pick(0, 1) == 1) repeat (40) @(posedge clk);
         end
 
-        if (restart_pending) fail("run ended before the last pd pulse's wake-up");
+        if (failures >= FAILURE_LIMIT)
+            $display("logic: stopped at %0.1f ns after %0d failures", $realtime, failures);
+        else if (restart_pending) fail("run ended before the last pd pulse's wake-up");
 
         $display("logic: %0d pd pulses, %0d power-downs, %0d channel changes, %0d resets",
             pulses, sleeps, changes, resets);
