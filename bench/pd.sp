@@ -32,9 +32,12 @@ Vsel2 sel2_src 0 0
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
 + out ready VDDA VDD VDRV 0 rig
 
+.csparam analog_half={vdd/2}
+
 .control
 set num_threads=1
 save v(out) v(ready) v(xrig.in0) i(Vvdda) i(Vvdd) i(Vsrc0)
+save v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.park_hv) v(xrig.xdut.xchannel.mux)
 * ngspice holds trtol at 1 for the XSPICE devices. The step is left uncapped, since against
 * a 0.5 ns cap no figure moved by more than 0.01 nA or 0.01 mV at ss_cold.
 set nostepsizelimit
@@ -46,6 +49,18 @@ meas tran input_low min v(xrig.in0) from=1600n to=1950n
 meas tran input_high max v(xrig.in0) from=1600n to=1950n
 let entry_disturb = 1000 * max(2.7 - input_low, input_high - 2.7)
 echo "entry_disturb_mv = $&entry_disturb"
+
+* gap from channel 0's switch opening to the park switch closing
+* Channel 0 is the only switch closed at entry, so its gate is the last to fall.
+meas tran open_s when v(xrig.xdut.xchannel.on0)=analog_half fall=1 td=1550n
+meas tran park_s when v(xrig.xdut.xchannel.park_hv)=analog_half rise=1 td=1550n
+let entry_gap_ns = 1e9 * (park_s - open_s)
+echo "entry_gap_ns = $&entry_gap_ns"
+
+* mux node held by the park switch, from 50 ns after it closes to the end
+let held = time gt (park_s + 50n)
+let mux_pd_mv = 1000 * vecmax(abs(v(xrig.xdut.xchannel.mux)) * held)
+echo "mux_pd_mv = $&mux_pd_mv"
 
 * net charge that the selected source delivers through the same window
 meas tran entry_charge integ i(Vsrc0) from=1600n to=1950n

@@ -38,9 +38,11 @@ Vsel2 sel2_src 0 0
 Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel1_src sel2_src
 + out ready VDDA VDD VDRV 0 rig
 
+.csparam analog_half={vdd/2}
+
 .control
 set num_threads=1
-save v(out) v(ready) v(xrig.pd)
+save v(out) v(ready) v(xrig.pd) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.park_hv)
 
 * Let the step grow past the 1 ns print step, to keep CI within its budget. Against the
 * 1 ns limit the wake windows came 3 to 9 ns earlier (under 0.7%) at the three corners,
@@ -69,6 +71,12 @@ meas tran ready_restart max v(ready) from=2330n to=2850n
 meas tran ready_again find v(ready) at=4400n
 let pulse_restart = (ready_before gt 0.5) * (ready_restart lt 0.3) * (ready_again gt 0.5)
 echo "pulse_restart = $&pulse_restart"
+
+* gap from channel 0's switch opening to the park switch closing under the pulse
+meas tran open_s when v(xrig.xdut.xchannel.on0)=analog_half fall=1 td=2200n
+meas tran park_s when v(xrig.xdut.xchannel.park_hv)=analog_half rise=1 td=2200n
+let pulse_gap_ns = 1e9 * (park_s - open_s)
+echo "pulse_gap_ns = $&pulse_gap_ns"
 
 set wr_singlescale
 set wr_vecnames

@@ -23,16 +23,20 @@ Xgate6 core6 mux on6 off6 VDDA VSS tgate
 Xgate7 core7 mux on7 off7 VDDA VSS tgate
 
 * break-before-make shifters
-Xshift0 sw0 pd_hv on0 off0 VDD_SW VDDA VSS lshift
-Xshift1 sw1 pd_hv on1 off1 VDD_SW VDDA VSS lshift
-Xshift2 sw2 pd_hv on2 off2 VDD_SW VDDA VSS lshift
-Xshift3 sw3 pd_hv on3 off3 VDD_SW VDDA VSS lshift
-Xshift4 sw4 pd_hv on4 off4 VDD_SW VDDA VSS lshift
-Xshift5 sw5 pd_hv on5 off5 VDD_SW VDDA VSS lshift
-Xshift6 sw6 pd_hv on6 off6 VDD_SW VDDA VSS lshift
-Xshift7 sw7 pd_hv on7 off7 VDD_SW VDDA VSS lshift
-Xshiftpark park pd_hv park_hv unpark_hv VDD_SW VDDA VSS lshift
-Xshiften en pd_hv en_hv en_b_hv VDD_SW VDDA VSS lshift
+Xshift0 sw0 pd_hv VSS on0 off0 VDD_SW VDDA VSS lshift
+Xshift1 sw1 pd_hv VSS on1 off1 VDD_SW VDDA VSS lshift
+Xshift2 sw2 pd_hv VSS on2 off2 VDD_SW VDDA VSS lshift
+Xshift3 sw3 pd_hv VSS on3 off3 VDD_SW VDDA VSS lshift
+Xshift4 sw4 pd_hv VSS on4 off4 VDD_SW VDDA VSS lshift
+Xshift5 sw5 pd_hv VSS on5 off5 VDD_SW VDDA VSS lshift
+Xshift6 sw6 pd_hv VSS on6 off6 VDD_SW VDDA VSS lshift
+Xshift7 sw7 pd_hv VSS on7 off7 VDD_SW VDDA VSS lshift
+Xshiften en pd_hv VSS en_hv en_b_hv VDD_SW VDDA VSS lshift
+
+* park shifter, forced on in power-down
+* pd_hv closes the park switch only through the shifter's delayed rising edge, so on entry
+* and under a short pd pulse it closes after every channel switch has opened.
+Xshiftpark park VSS pd_hv park_hv unpark_hv VDD_SW VDDA VSS lshift
 
 * power control and ready isolation
 Xpower pd ready_core ready pd_hv VDD_SW por_n VDD VDDA VSS pwrctl

@@ -63,7 +63,7 @@ XM17 release_b release VDD_SW VDD_SW sg13_lv_pmos w=1.12u l=0.13u $ inv_1 size
 
 * por_n = NOR(release_b, pd_hv)
 XM18 por_mid pd_hv VDD_SW VDD_SW sg13_hv_pmos w=4u l=0.4u $ reverse biased while pd_hv is high
-XM19 por_n release_b por_mid VDD_SW sg13_hv_pmos w=4u l=0.4u $ reset pins of about 40 flip-flops, 0.1 pF
+XM19 por_n release_b por_mid VDD_SW sg13_hv_pmos w=4u l=0.4u $ resets the sequencer's 17 flip-flops through one NAND2 input, about 55 fF with the line
 XM20 por_n pd_hv VSS VSS sg13_hv_nmos w=2u l=0.45u $ pulls por_n low within 2 ns of pd_hv
 XM21 por_n release_b VSS VSS sg13_hv_nmos w=2u l=0.45u $ matches XM20
 
@@ -80,6 +80,6 @@ XM28 ready ready_nand VDD VDD sg13_hv_pmos w=2u l=0.4u $ twice XM27
 * wire load estimate
 Cwire_y y VSS 2f $ latch node, a few um inside the cell
 Cwire_x x VSS 2f $ latch node, a few um inside the cell
-Cwire_por por_n VSS 50f $ reset line to the sequencer's flip-flops
+Cwire_por por_n VSS 50f $ reset line to the sequencer
 Cwire_ready_core ready_core VSS 5f $ from the sequencer's ready flip-flop
 .ends pwrctl
