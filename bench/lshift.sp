@@ -88,7 +88,7 @@ let force_gap_ns = tforce_on_ns - tpd_ns
 let isupply = i(Vsense_analog) + i(Vsense_logic)
 meas tran i_on avg isupply from=650n to=700n
 meas tran i_off avg isupply from=850n to=900n
-meas tran i_forced avg isupply from=1600n to=1650n
+meas tran i_forced avg isupply from=1100n to=1150n
 meas tran i_forced_on avg i(Vsense_park) from=1600n to=1650n
 meas tran i_powered_on avg i(Vsense_park_up) from=1600n to=1650n
 let istatic_na = 1e9*abs(i_on)

@@ -71,10 +71,14 @@ covers each case, or says why there is none yet.
      - pd asserted in ON with the input at 2.7 V closes the park switch while
        the channel is still closed, drawing about 0.9 mA from the pad.
      - Medium
-     - The park switch is a tenth break-before-make line and is forced open by
-       pd_hv.
-     - pd bench prints the input disturbance at entry. settle bench prints the
-       break-before-make gap.
+     - The park switch is a tenth break-before-make line. pd_hv forces its
+       shifter on through the shifter's delayed rising edge, so the park
+       switch closes after the channel has opened and holds the mux node at
+       VSS through power-down.
+     - pd bench prints the input disturbance at entry, and its rows
+       pd_entry_gap and pd_mux_parked hold the entry gap and the parked mux
+       node. The wake bench's row pd_pulse_gap holds the gap under a 30 ns pd
+       pulse. settle bench prints the break-before-make gap.
    * - R7
      - At ss, -40 C, VDDA 3.6 V and VDD 1.08 V the shifter's input NMOS may
        not overcome the stronger PMOS latch, so break-before-make fails first.

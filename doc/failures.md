@@ -36,6 +36,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **The delay capacitor's discharge looked like static current.** It lasts about 400 ns after turn-on, so the lshift bench now holds the on state for 650 ns before it reads the current.
 
+**The park shifter's latch stopped at mid-level in the block bench.** With its input and logic supply at 0 V, as in power-down, the lshift bench's DC operating point left the park shifter's latch between its states. It drew 56 uA from VDDA at ss_cold, and its output had risen before the shifter was forced on. The bench now ramps the park shifters' VDDA from 0 V, as the macro's supply rises, and the latch comes up off as its skew intends.
+
 **pwrctl drew 9 to 14 nA after a 1 us power-down.** With the switch open, VDD_SW sagged slowly on its 9.6 pF, and its fall coupled through the switch's gate and junction capacitance into pd_hv and VDD. An NMOS now empties VDD_SW in power-down, which gives 1.6 nA at ff_hot.
 
 **The reset release spread from 45 to 132 ns over the corners.** A thick-oxide threshold on 1.08 V and a PMOS in series with the RC caused it. Feeding the resistor straight from VDD_SW and reading it with a thin-oxide inverter narrowed it to 62 to 92 ns.
@@ -54,6 +56,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 **The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.
 
 **An off pad driven below VSS pulled the selected channel.** With 1 mA drawn out of an off pad, the injection bench put its core node at -0.88 to -0.95 V, because padprot's grounded-gate clamp carries only 0.71 mA there at tt. The off switch NMOS then had 0.9 V from gate to source and drew 197 to 260 uA from the mux node, which moved the output by -329 to -469 mV. The tgate is now a T-switch. Two switches in series, each twice the old width, keep the on-resistance within 1.2 Ohm of the single gate's, and a 15 um clamp NMOS holds their midpoint within 35 mV of VSS while the switch is off, so the output switch stays off and the shift is 1 uV at most. A clamp gated by on_b closed while the output switch was still opening, pulled the mux node 130 mV toward VSS at a turn-off at ss_cold and added 29 ns to the settling there. The clamp now takes its gate from a local inverter of on with a weak pull-up, and the settling is 674 ns. The figures are in Recorded runs, section Injection below ground on an off channel.
+
+**The park switch opened in power-down.** pd_hv forced every level shifter off, the park shifter among them, so the mux node floated through power-down. In the pd bench at ff_hot, rerun with the node saved, it rose to 3.05 V as the switch opened, was still at 2.22 V 100 ns later and had drifted to 1.91 V at the end of the run (extracted buffer and bias). The shifter now has a second forcing input, force_on, whose small NMOS pulls the latch's x node low, so the latch turns on as it would on a commanded turn-on. The park shifter takes pd_hv there and VSS at force_off, and the other nine take pd_hv at force_off as before. The park switch therefore closes through the shifter's own delayed rising edge, 22 to 27 ns after the selected switch has opened at power-down entry and 22 to 27 ns after it under a 30 ns pd pulse. From 50 ns after the park switch closes the node stays within 0.75 mV of VSS. The figures are from the pd and wake benches at tt, ss_cold and ff_hot (extracted buffer and bias).
 
 ## Sequencer
 
