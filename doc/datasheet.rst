@@ -12,7 +12,7 @@ motmux is an eight-input buffered analog multiplexer hard macro for a microcontr
            [lshift x10: 8 channels, park, enable, break-before-make]
                         ^ sw[7:0], park, en          [bias] <-- en
     clk rst_n sel wake_cycles --> [motmux_seq on VDD_SW] --> [pwrctl: ready isolation] --> ready
-    pd --> [pwrctl: pd shifter, VDD_SW switch, power-on reset] --> pd_hv (forces every lshift off)
+    pd --> [pwrctl: pd shifter, VDD_SW switch, power-on reset] --> pd_hv (forces every lshift off but park, which it forces on)
 
 Pins
 ----

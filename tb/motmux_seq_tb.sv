@@ -119,9 +119,9 @@ module motmux_seq_tb;
     integer closed;
     integer closed_channel;
 
-    assign line_command = {en === 1'b1, park === 1'b1, sw};
+    assign line_command = {en === 1'b1, park === 1'b1 || pd === 1'b1, sw};
 
-    // shift each line, turn-on delayed and turn-off fast, all forced off by pd
+    // shift each line, turn-on delayed and turn-off fast, forced off by pd but park forced on
     // pd_hv lags pd by the pd shifter's delay, taken here as one step.
     task automatic shift_lines();
         for (int line = 0; line < 10; line++) begin
@@ -132,7 +132,7 @@ module motmux_seq_tb;
             end else begin
                 line_timer[line] = line_timer[line] + STEP_NS;
             end
-            if (pd && pd_before) line_on[line] = 1'b0;
+            if (pd && pd_before && line != 8) line_on[line] = 1'b0;
             else if (line_timer[line] >= line_delay[line]) line_on[line] = (line_command[line] === 1'b1);
         end
         line_command_before = line_command;

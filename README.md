@@ -12,7 +12,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the op
         [lshift x10: 8 channels, park, enable, break-before-make]
                      ^ sw[7:0], park, en          [bias] <-- en
  clk rst_n sel wake_cycles --> [motmux_seq on VDD_SW] --> [pwrctl: ready isolation] --> ready
- pd --> [pwrctl: pd shifter, VDD_SW switch, power-on reset] --> pd_hv (forces every lshift off)
+ pd --> [pwrctl: pd shifter, VDD_SW switch, power-on reset] --> pd_hv (forces every lshift off but park, which it forces on)
 ```
 
 ## Results
@@ -78,7 +78,7 @@ Under d_cosim and in the stand-in, the sequencer's flip-flops draw no supply cur
 
 ### The sequencer's own checks
 
-The logic bench (`python3 -m motmux.logic`) runs `tb/motmux_seq_tb.sv` in Icarus on the RTL and on the synthesised netlist with the kit's cell models, 16,000 clock cycles each with seed 1. The testbench wraps the sequencer in a model of the channel. Each level shifter turns on after a delay drawn from 15 to 40 ns and off after 1 to 5 ns, and pd forces every one off. The bias is ready 500 ns after en, and the output follows the selected input through time constants of 10 ns and 20 ns, slewing at 12 V/us. pwrctl's power-on reset pulls por_n low 2 ns after pd rises and releases it 30 to 100 ns after pd falls. The stimulus mixes pd pulses shorter than a clock period, power-downs of 0.2 to 3 us with a new wake_cycles (8 in half of them), channel changes and rst_n pulses. Every asynchronous edge lies at least 2 ns from a rising clock edge, because the zero-delay models cannot show which edge a metastable synchroniser would take.
+The logic bench (`python3 -m motmux.logic`) runs `tb/motmux_seq_tb.sv` in Icarus on the RTL and on the synthesised netlist with the kit's cell models, 16,000 clock cycles each with seed 1. The testbench wraps the sequencer in a model of the channel. Each level shifter turns on after a delay drawn from 15 to 40 ns and off after 1 to 5 ns, and pd forces every one off but the park shifter, which it forces on after its turn-on delay. The bias is ready 500 ns after en, and the output follows the selected input through time constants of 10 ns and 20 ns, slewing at 12 V/us. pwrctl's power-on reset pulls por_n low 2 ns after pd rises and releases it 30 to 100 ns after pd falls. The stimulus mixes pd pulses shorter than a clock period, power-downs of 0.2 to 3 us with a new wake_cycles (8 in half of them), channel changes and rst_n pulses. Every asynchronous edge lies at least 2 ns from a rising clock edge, because the zero-delay models cannot show which edge a metastable synchroniser would take.
 
 Every 0.5 ns the testbench checks the following, and counts each failing check as a failure:
 - at most one switch is commanded and at most one is closed
