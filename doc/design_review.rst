@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work from the requirements and the plan
 alone. Each finding below was worked through as a concrete case, and the plan
 was fixed before the circuits were drawn up. A second reading of the plan
-added cases S1 to S4, and a reading of the first cut added D1 to D8 and E1 to
-E4. The figures in the failing-case column are the review's own estimates from
-the plan, not simulated here. The last column names the bench or run that
-covers each case, or says why there is none yet.
+added cases S1 to S4, a reading of the first cut added D1 to D8 and E1 to
+E4, and a reading of the drawn core added F1 to F9. The figures in the
+failing-case column are the review's own estimates from the plan, not
+simulated here. The last column names the bench or run that covers each
+case, or says why there is none yet.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,7 @@ covers each case, or says why there is none yet.
      - Constant-gm input stage with a current switch, gm within 15% from
        0.3 V to VDDA-0.3 V. The model's bandwidth is a function of the input
        level.
-     - stability bench over every input level (gm flatness printed), thd
+     - gm_flatness row from the stability bench over every input level, thd
        row, and the model_agreement row (0.11 to 0.30 dB in the clean-clone
        CI run of commit 925d049), whose model fits the loop bandwidth at 21
        input levels.
@@ -46,7 +47,8 @@ covers each case, or says why there is none yet.
      - High
      - The clock keeps running in the pd and wake benches. With VDD_SW off it
        toggles no powered node.
-     - pd_current and wakeup rows, both with the clock running.
+     - pd_current and wakeup rows, both with the clock running, and the
+       pd_current_logic row with the kit-cell sequencer (F1).
    * - R4
      - The summing current sources run at up to twice the input pair's gm,
        which puts the offset near 17 mV at ss_cold with 0.3 V input.
@@ -268,3 +270,106 @@ Review of the revised plan
      - The bias start-up fault patches layout/bias.py and circuit/bias.sp
        together and draws the bias again, caught by the startup row of
        signoff/bias.toml.
+
+Review of the drawn core
+------------------------
+
+The landed macro was read netlist by netlist and bench by bench with its
+clean-clone CI run, looking for what a passing row could hide, and the
+settling and wake-up waveforms at ss_cold were read. F6 to F9 are later work
+and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The wake and pd benches wired their own top level, so they never read
+       circuit/motmux.sp, and a copy of it with the sequencer on VDD instead
+       of VDD_SW passed every row.
+     - High
+     - circuit/motmux.sp is the only top level. It instantiates motmux_seq,
+       which each bench supplies as the kit-cell netlist, the d_cosim
+       wrapper (bench/seq_cosim.sp) or a stand-in with static outputs
+       (bench/seq_static.sp). Every whole-circuit bench uses the one rig in
+       bench/harness.sp.
+     - pd_current_logic row (pdcells bench, kit-cell sequencer on the top
+       level, clock running). The copy with the sequencer on VDD fails it
+       with 4420 nA at tt (Recorded runs, section Sequencer powered in
+       power-down).
+   * - F2
+     - pd_hv forced the park shifter off with the others, so the mux node
+       floated in power-down (2.87 V at entry, 1.91 V 2.9 us later at
+       ff_hot) while the datasheet said it was held at VSS.
+     - Medium
+     - pd_hv forces the park shifter on through its delayed rising edge, so
+       park closes after the channel switch has opened, on entry and under a
+       pd pulse.
+     - pd_entry_gap, pd_mux_parked and pd_pulse_gap rows, and the lshift
+       bench's forced-on case.
+   * - F3
+     - No row held the input stage's gm within 15% over the input range, and
+       at ff, 105 C with VDDA at 3.0 V it is 20.4%.
+     - Medium
+     - An own row at the three corners from the stability bench. The
+       crossing has three recorded attempts.
+     - gm_flatness row. Recorded runs, section Block benches at the
+       crossings, and signoff/pending.
+   * - F4
+     - The crossings and the power-up records predate the T-switch, the
+       reset's level detector and the parked mux node, and the records named
+       a pending power-up state that was not listed.
+     - Low
+     - Both run again on the present circuit, each section dated with its
+       commit. The power-up cases run as separate runs on the cores.
+     - Recorded runs, sections Power-up in either supply order and Block
+       benches at the crossings.
+   * - F5
+     - Three wordings of the slew condition, the wake measure's settling
+       time one print step early, device comments that did not match
+       pwrctl's XM19 and lshift's XM17 and XM18, the stopped clock of the
+       thd, crosstalk and settling rows unstated, and a forward-biased well
+       junction on a falling channel change.
+     - Low
+     - One wording (between 30% and 70% of a step from 0.3 V to VDDA-0.3 V),
+       the settling time taken at the sample after the last excursion, the
+       comments as the devices are, and the datasheet states the stopped
+       clock. The settle bench adds a falling change and prints the
+       junction's forward bias and current.
+     - tests/test_measure.py (settling known answer), the settle bench's
+       fall_junction_forward_mv and fall_junction_peak_na, and the
+       datasheet's sections Electrical characteristics and Input disturbance
+       and charge.
+   * - F6
+     - thd_mismatch has the thinnest margin of the specification, 2.7 dB at
+       ss_cold extracted, with 30 samples estimating three sigma to about
+       1 dB.
+     - Medium
+     - Later work: a goal of -66 dBc at three sigma extracted, from the
+       input pairs' N-to-P offset step.
+     - Open. thd_mismatch row.
+   * - F7
+     - ready rises one clock cycle after a channel change, while the output
+       needs up to 675 ns at ss_cold to settle.
+     - Medium
+     - Later work: a mode in which ready waits a settling count. The
+       datasheet says to wait the settling time.
+     - Open. Datasheet, section Channel selection and ready.
+   * - F8
+     - The slew rate is about a third of the plan's 12 V/us, and slew takes
+       most of the settling and wake-up times.
+     - Low
+     - Later work: slew toward the plan's figure.
+     - Open. model_slew_rise and model_slew_fall rows.
+   * - F9
+     - `make sizing` from the committed sweeps gave other sizes on another
+       machine (XMB1 and XMB2 10.806 against 10.682 um).
+     - High
+     - Later work: sizes reproducible to the netlist's grid, with CI
+       rerunning the sizing.
+     - Open. The sixteen-input variant's sizing.

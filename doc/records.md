@@ -453,3 +453,90 @@ Attempt 2 was also run through the benches below. The function bench at tt found
 | Worst on-resistance under the half-width NMOS fault (Ohm) | 623.89 | not run | 683.47 |
 
 The mux node's capacitance grows by 307 to 314 fF at each corner against the CI run of commit 7f1cef4 (751.9 fF at tt). The growth was not broken down by device. The selected T-switch's two conducting switches have four times the gate area of the single gate, and each off output switch adds 10 fF. The thd bench at ff_hot gave -83.839 dBc. The pd bench at ff_hot gave ipd_na 62.53 nA and entry_disturb_mv 257.6 mV, against 38.36 nA and 140.5 mV for a copy of the same deck with the single gate's tgate, run by hand. entry_disturb_mv is the selected pad's excursion as its channel opens at power-down entry. A copy of the ss_cold settle deck with the step reversed (2.7 V to 0.3 V), run by hand and measured with `python3 -m motmux.measure settle`, settled in 633.39 ns against 625.35 ns with the single gate.
+
+## Sequencer powered in power-down
+
+Run on 2026-12-26 on commit de7b199 (transistors, buffer and bias extracted, sequencer as kit cells). The pdcells bench holds pd high from power-up with the clock running and the kit-cell sequencer on `circuit/motmux.sp`, and averages each supply's current over eight clock cycles from 310 ns. Its row, pd_current_logic, holds the current from VDD to the 10 nA that the power-down budget gives VDD.
+
+| Corner | VDD (nA) | VDDA (nA) | VDD_SW, highest (mV) |
+|---|---|---|---|
+| tt | 0.0141 | 119 | 2.16 |
+| ss_cold | 0.0226 | 70.6 | 1.71 |
+| ff_hot | 0.784 | 233 | 2.45 |
+
+The VDDA figure is not the power-down current. It is still falling 1 us after the supplies ramp (81, 40, 23 and 16 nA over successive microseconds at tt in a 4 us run), and the pd_current row reads it 1.9 us after entry in the pd bench. The VDD figure is settled from 310 ns on (0.790 and 0.784 nA over four and eight cycles at ff_hot), and matches the pd bench's 0.769 nA from VDD at ff_hot.
+
+A copy of the project with the sequencer's supply pin on VDD instead of VDD_SW (`Xseq ... ready_core VDD VSS motmux_seq` in `circuit/motmux.sp`) drew 4420 nA from VDD at tt in the same bench (`signoff sim signoff/motmux.toml pdcells --corner tt` in that copy), so it fails pd_current_logic, and pd_current too. Before the top level was made the only one, that copy passed every row, because the pd and wake benches ran their own top level and the d_cosim sequencer draws no supply current.
+
+A first version of the bench averaged 1 us to 2 us with trtol=1 and took 207 s at tt. Without trtol=1, which VDD_SW never rising does not need, and over eight cycles, it takes about 60 s a corner.
+
+## Falling channel change in the settle bench
+
+Run on 2026-12-26 on commit 8348b17 (transistors, buffer and bias extracted as Magic's netlist). After the rising change from channel 0 (0.3 V) to channel 1 (2.7 V) at 1572.5 ns, the settle bench changes back to channel 0 on the clock edge at 2697.5 ns and runs 1 us more. The settling row still reads the rising change, now in a window that ends at the falling change.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling of the rising change (ns) | 488.8 | 675.15 | 340.41 |
+| Same on commit ac2f6b6, one print step earlier by the old measure (ns) | 487.44 | 674.97 | 339.42 |
+| Rise of channel 0's pad after 1 kOhm (mV) | 692.9 | 621.4 | 758.6 |
+| Charge into channel 0's source (pC) | 1.40 | 1.29 | 1.46 |
+| Kick on channel 1's pad (mV) | 209.5 | 165.5 | 255.6 |
+| Mux node above channel 0's well, highest (mV) | below 0 | 91 | -0.30 |
+
+The review expected the new channel's PMOS junction toward the mux node to be forward-biased for a few nanoseconds at a falling change. The well of channel 0 leaves VDDA through XMWI as on_b falls, while the old channel's opening switch has kicked the mux node up by about 0.3 V. At ss_cold the mux node stood 91 mV above the new well for a few nanoseconds, 2.729 us into the run. No corner came near conduction. PSP's junction currents of both switch PMOS of channel 0 stayed below 1 fA at ss_cold and at -23 fA (reverse) at ff_hot over the falling change, read with `@n.xrig.xdut.xchannel.xgate0.xmp2.nsg13_hv_pmos[ijs]` and its siblings on copies of the decks. At tt the largest forward junction current of the run, 22 nA, flows at 30 ns, while the supplies ramp. The settle bench prints the forward bias and the peak junction current on every run.
+
+## Merged extraction of the drawn blocks
+
+Run on 2026-12-26 from the merge branch, based on commit 4cd6760 (extracted). `layout/merge.py` merges the fingers of each drawn device in Magic's netlist. It groups fingers of one model, L and finger width with the same terminals, drops devices with all four terminals on one net (12 in the buffer, 6 in the bias), and counts the drawn devices of a group from its end diffusions (0.34 um long, against 0.38 um shared between two fingers). The buffer's 185 MOS become 54 and the bias's 23 become 15, the schematics' counts, with 1406.89 fF and 97.77 fF of wiring kept. Each device is written as m copies of one finger. A single device with the summed width and ng fingers carried the same current, but its bulk capacitance split between drain and source differed from the drawn fingers by up to 22% of the largest entry for a unit of the output stage, in a direct comparison of the kit's devices in ngspice.
+
+Each bench below ran at tt before (Magic's netlist, with `-D merged=`) and after, two ngspice processes at a time.
+
+| Command | Before | After | Time before (s) | Time after (s) |
+|---|---|---|---|---|
+| `signoff sim signoff/motmux.toml stability --corner tt` | 72.789 deg, GBW 7.3115, 7.7945 and 7.2625 MHz, gm flatness 8.5899% | the same | 86.1 | 43.0 |
+| `... startup --corner tt` | 98.366 ns | 97.726 ns | 4.6 | 3.4 |
+| `... model --corner tt` | slew 4.99814 and 5.95568 V/us | 4.99813 and 5.95567 V/us, every other figure the same | 34.9 | 22.8 |
+| `... settle --corner tt` | 487.44 ns, 2.6968 pC | 487.12 ns, 2.7038 pC | 54.6 | 35.1 |
+| `... offset --corner tt -j 1`, 30 samples | 5.99 mV | 6.33 mV | 280.4 | 127.7 |
+| `... bufthd --corner tt -j 1`, 30 samples | -65.55 dBc | -65.83 dBc | 202.1 | 81.7 |
+| `signoff sim signoff/buffer.toml stability --corner tt` | as in motmux.toml | the same | 92.5 | 39.1 |
+
+The start-up figure is the last step outside the 5% band, so it moves with the 2 ns step cap. At a 0.2 ns cap both netlists gave 99.90 ns. The mismatch samples differ because each of Magic's fingers took its own draw, and each merged device takes one, so the 30-sample rows agree within their own spread. On the merged netlists at the rows' worst corners, thd_mismatch gave -64.85 dBc at ss_cold (-64.7 dBc before) and the offset 6.69 mV at ff_hot, 2.7 V (6.27 mV before).
+
+The stability bench of `signoff/buffer.toml` took 123 to 143 s a corner in the run of commit ac2f6b6, against 85 to 94 s in `signoff/motmux.toml`, from identical decks, netlists and options. Its three runs start with the first wave of all three configurations, about eleven ngspice processes on the eight cores, while motmux's run later with about seven. Run side by side on a quiet machine the two took 93.4 and 94.3 s.
+
+The buffer THD bench (30 runs a corner) gave the same THD to the last digit printed at every ss_cold sample with KLU, in 0.74 of the CPU time (61 s against 83 s for the 30 samples).
+
+## Park switch through power-down
+
+Run on 2026-12-26 from the park branch, based on commit 4cd6760 (transistors, buffer and bias extracted as Magic's netlist, sequencer under d_cosim in pd and wake). pd_hv now forces the park shifter on through its delayed rising edge (XM21 in `circuit/lshift.sp`) and the channel and enable shifters off. Each run was `signoff sim signoff/motmux.toml BENCH --corner C -j 1`.
+
+| Figure | Before, tt / ss_cold / ff_hot | After, tt / ss_cold / ff_hot |
+|---|---|---|
+| Power-down current (nA) | 24.27 / 27.80 / 62.53 | 19.01 / 15.11 / 61.61 |
+| Entry gap, selected switch open to park closed (ns) | park stays open | 24.38 / 27.28 / 22.08 |
+| Mux node through power-down, largest magnitude (mV) | floats, 1.91 V at the end at ff_hot | 0.348 / 0.036 / 0.751 |
+| Wake-up (ns) | 1330.0 / 1603.6 / 1161.8 | 1328.5 / 1600.2 / 1162.0 |
+| Gap under the 30 ns pd pulse (ns) | park stays open | 24.38 / 27.28 / 22.08 |
+| Park shifter forced on after pd (ns) | | 28.0 / 31.8 / 25.3 |
+| Shifter static current (nA) | 1.06 / 0.82 / 10.93 | 1.06 / 0.82 / 10.99 |
+
+The active bench gave 218.6 uA and a restart, and the function bench 8 channels at tt, before and after. On main's pd deck at ff_hot, rerun with the mux node saved, the node rose to 3.05 V at entry and was 1.91 V at the end with park_hv at 0 V throughout. After the change, with the buffer and bias as merged netlists (commit 6c23ab1), the pd bench at ff_hot gave 61.61 nA, a 22.07 ns gap and 0.749 mV.
+
+## Solver trials on the function and active benches
+
+Run on 2026-12-26 on copies of decks that signoff wrote, by hand with ngspice, one process each. The function bench at ss_cold on commit ac2f6b6 (Magic's netlist of the buffer) took 594 s with 20,112 time points, 5,086 of them rejected, and 68,051 iterations. Loading the devices took 523 s of it, so the time follows the device count and the number of iterations. On the merged netlists it took 68,254 iterations and 466 s of device loading.
+
+| Change to the function bench at ss_cold | Outcome |
+|---|---|
+| reltol=1e-3, with or without trtol=1 | stopped with 'timestep too small' at 635 ns (xrig.xclk.net1) |
+| trtol=2 | stopped at 729 ns (xrig.in0) |
+| trtol=3 | ran through, 8 channels, same errors |
+| trtol=1.5 | ran through, 8 % fewer iterations |
+| chgtol=1e-13 | stopped at 278 ns (xrig.in0) |
+| step cap 2 ns instead of the 1 ns print step | ran through, 4 % fewer iterations, channel errors within 1 uV |
+| step cap 5 ns | ran through, 5.6 % fewer iterations and 0.92 of the time, channel errors within 4 uV |
+| no trtol=1, at tt | stopped at 885 ns (xrig.in0) |
+| no trtol=1, at ff_hot | ran through |
+
+No trtol=1 in the active bench at tt stopped it at 3.26 us (xrig.xclk.net1). Since a tolerance that runs through at one setting stops at a nearby one, both benches keep trtol=1 at every corner. They take the 5 ns step cap, and the function bench's first select moves from 1557 ns to 1307 ns and the active bench's window and pd pulse 250 ns earlier, which cuts time before the first sample in which nothing is measured.
