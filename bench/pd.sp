@@ -38,9 +38,14 @@ Xrig src0 src1 src2 src3 src4 src5 src6 src7 clk_src rst_src pd_src sel0_src sel
 set num_threads=1
 save v(out) v(ready) v(xrig.in0) i(Vvdda) i(Vvdd) i(Vsrc0)
 save v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.park_hv) v(xrig.xdut.xchannel.mux)
-* ngspice holds trtol at 1 for the XSPICE devices. The step is left uncapped, since against
-* a 0.5 ns cap no figure moved by more than 0.01 nA or 0.01 mV at ss_cold.
+* The step is left uncapped, since against a 0.5 ns cap no figure moved by more than
+* 0.01 nA or 0.01 mV at ss_cold.
 set nostepsizelimit
+
+* ngspice cuts trtol to 1 for a deck with XSPICE devices unless xtrtol is set. At the
+* default of 7 the power-down current moved by 0.02 nA or less, the entry gap by 0.01 ns
+* and the parked mux node by 0.01 mV at tt, ss_cold and ff_hot, in 0.65 of the time.
+set xtrtol=7
 tran 1n 4.52u
 
 * disturbance of the selected input as the channel opens and the mux parks

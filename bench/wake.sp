@@ -46,8 +46,13 @@ save v(out) v(ready) v(xrig.pd) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.p
 
 * Let the step grow past the 1 ns print step, to keep CI within its budget. Against the
 * 1 ns limit the wake windows came 3 to 9 ns earlier (under 0.7%) at the three corners,
-* in two thirds of the time. ngspice holds trtol at 1 for the XSPICE devices.
+* in two thirds of the time.
 set nostepsizelimit
+
+* ngspice cuts trtol to 1 for a deck with XSPICE devices unless xtrtol is set. At the
+* default of 7 the wake windows moved by 3.2 ns or less (0.2%) at tt, ss_cold and
+* ff_hot, in 0.6 of the time.
+set xtrtol=7
 tran 1n 6.73u
 
 * mark each pd release

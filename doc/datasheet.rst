@@ -105,6 +105,8 @@ Every figure in this table comes from the clean-clone CI run of 2026-12-26 on co
 
 The sequencer's figures come from the same run. The routed sequencer is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate.
 
+The distortion, crosstalk and settling figures are simulated with the clock stopped once ready is high. While a channel is connected the sequencer's outputs are static, so the clock reaches the signal path only by coupling through VDD_SW and the shifters' inputs. A running clock would add about 3,200 edges to each 10 kHz period of the distortion run, which CI's time does not allow. Clock feedthrough at 16 MHz is therefore not part of these three figures. The power-down, wake-up and active-current figures are simulated with the clock running.
+
 .. list-table::
    :header-rows: 1
 
@@ -153,12 +155,14 @@ ready means that the switch is closed, not that out has settled. After a channel
 Power-down
 ----------
 
-Raise pd at any time. pd resets the sequencer asynchronously, so the switch opens and the park switch closes the mux node to VSS after it. The bias and the buffer turn off, out goes high impedance, pwrctl switches VDD_SW off, and an isolation gate on the always-on VDD holds ready low. The clock may keep running. The power-down current in the table is measured from both supplies with the clock running and the inputs at mid-supply. A pd pulse of 30 ns between two clock edges restarts the sequencer, and ready stays low until the wake count has run again.
+Raise pd at any time. pd_hv forces the channel's level shifter off at once and the park shifter on through its turn-on delay, so the switch opens first and the park switch closes the mux node to VSS after it (the park gap in the table). The mux node then stays at VSS through power-down, so every wake-up starts from the same level. The bias and the buffer turn off, out goes high impedance, pwrctl switches VDD_SW off, and an isolation gate on the always-on VDD holds ready low. The clock may keep running. The power-down current in the table is measured from both supplies with the clock running and the inputs at mid-supply, with the sequencer under co-simulation. The current from VDD is also measured with the sequencer as kit-cell transistors and the clock running, which shows that no clocked cell is powered in power-down. A pd pulse of 30 ns between two clock edges restarts the sequencer, and ready stays low until the wake count has run again. The park gap holds under such a pulse too.
 
 Input disturbance and charge
 ----------------------------
 
-The mux node holds about 1.05 pF. At a channel change the newly selected input must charge it from the old channel's level, so the new source delivers about 2.7 pC for a 2.4 V step and the pad after its 1 kOhm source dips by about 1.3 V at first. The old input sees a smaller kick from its opening switch. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
+The mux node holds about 1.05 pF. At a channel change the newly selected input must charge it from the old channel's level. On a rising change from 0.3 V to 2.7 V the new source delivers about 2.7 pC and the pad after its 1 kOhm source dips by about 1.3 V at first. On a falling change from 2.7 V to 0.3 V the new source takes up about 1.4 pC and its pad rises by 0.6 V to 0.76 V. The old input sees a smaller kick from its opening switch in both directions. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
+
+On a falling change the new channel's well leaves VDDA for the low input while the mux node is still high, so the junction between the switch PMOS and its well on the mux side can be forward-biased briefly. The settle bench prints the largest forward bias and the PSP model's junction current of both switch PMOS. The bias stays below 0.1 V at every corner (91 mV for a few nanoseconds at ss_cold), far from conduction, and the junction current stays below 1 fA, so the source sees no current through the junction beyond the charge above.
 
 Injection below VSS on an unselected pad
 ----------------------------------------
