@@ -170,12 +170,12 @@ Five longer runs are kept outside CI, and their results are in Recorded runs. `m
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the top level `motmux.sp` and the generated sequencer netlist |
-| layout/ | the buffer's and the bias's layout scripts and the rule script |
+| layout/ | the buffer's and the bias's layout scripts, the script that merges the fingers of Magic's netlist, and the rule script |
 | model/ | the channel's Verilog-A model |
 | rtl/ | the sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking testbench and reset test |
 | flow/ | the sequencer's OpenROAD configuration and constraints |
-| bench/ | ngspice testbenches, one per row of the specification, plus block benches |
+| bench/ | ngspice testbenches, one per row of the specification, plus block benches, the rig around the top level and the three forms of the sequencer |
 | motmux/ | Python: `sizing` (sweep, fit, geometric program), `measure` (THD, tone and settling from bench waveforms), `logic` and `flow` (the sequencer's command benches), `model`, `modelfit` and `spectra` (the model bench, its fits and the long spectra) |
 | sizing/ | sweep files, the buffer's operating point and the sizing report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -26,6 +26,10 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **thd_mismatch missed at ss_cold, -61.6 dBc against -62.** The program held the THD of a three-sigma N-to-P step to -62 dBc, but the row takes the mean plus three sigma of the seeds' THD in dB, which spreads by about 5 dB and lies 3 to 5 dB above the THD of a three-sigma step. The PMOS pair could not grow either, because the gm window at the nominal current pinned its W and L. The program now takes the gm window at each corner's own bias current, predicts the row's figure from the step's distribution, the hand-over's spread and the THD without mismatch, and holds it with one standard error of a 30-seed estimate to -62 dBc. The sweeps reach W 200 um for the larger PMOS pair. The row now reads -63.3 dBc at ss_cold.
 
+**gm flatness reached 19.2% at ff, 105 C, VDDA 3.0 V.** XMSWREF is a narrow diode at a large Veff, so the fast corner's higher bias current and the lower mobility when hot raise switch_ref from 1.27 V at tt to 1.40 V. Above it XMSW and XRSW left XMPTAIL 0.28 V, the tail left saturation above 2.3 V input and the GBW fell by a sixth. Two stacked NMOS diodes that clamp switch_ref at ff and hot, and carry almost nothing at tt and ss_cold, gave 13.2% there. Their two devices reorder the extracted netlist, so every mismatch seed draws afresh, and with the new draws the thd_mismatch row missed at ss_cold (-60.76 dBc) and tt (-61.95 dBc), so the clamp was not taken. PMOS sources twice as wide gave only 15.2%. The case stays in signoff/pending with three recorded attempts.
+
+**A wider XMSWREF moved the program's sizes.** At 1 um it gave 12.1% at the crossing, but it also lowered the hand-over at tt and ss_cold by 0.08 to 0.16 V. Off mid-supply the hand-over gives the N-to-P step more harmonics in the program, whose THD constraints at tt and ss_cold are tight, and the program asked for input pairs 1.5% wider and longer, beyond the netlists' rounding. The clamp moved the hand-over at ff_hot alone, where the program's THD has 4.8 dB to spare, and kept the program's sizes.
+
 ## Bias, level shifter and power control
 
 **The bias ran at 0.24 uA a branch.** In the kit, w is the total width over all fingers, so the four-unit device written as w=4u ng=4 equalled the unit device and the multiplier had a ratio of one. It is now w=16u ng=4, and the output mirrors were sized the same way.

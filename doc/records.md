@@ -148,6 +148,54 @@ The gm flatness misses the plan's 15% at ff_hot_vdda_low. Above 2.3 V the pmos t
 
 One mend was tried on a copy: XMSW three times wider (30 um, three fingers), which lowers its source-gate drop. It brought the flatness at ff_hot_vdda_low to 12.2% and kept every corner's phase margin above 70 deg. It also moved the thd_mismatch row at ss_cold from -63.3 to -62.5 dBc, and one of the 450 offset runs stopped with 'timestep too small' at its initial point (ss_cold, 2.7 V, seed 1), so it was not taken. The commands were `signoff sim bench/crossings.toml stability --corner tt,ff_hot_vdda_low,ss_cold_vdda_high,ff_hot_passives_wcs` and `signoff sim signoff/motmux.toml stability bufthd offset startup --corner tt,ss_cold,ff_hot` on the copy.
 
+The later attempts start from the buffer as it is drawn now. Without the first cut's wire loads the stability bench gives 19.2% at ff_hot_vdda_low on the schematic and on the extracted buffer alike (phase margin 70.6 and 70.4 deg), and the thd_mismatch row reads -64.55 dBc at ss_cold on the schematic and -64.71 dBc extracted. Each attempt was first run at the crossings with `signoff sim bench/crossings.toml stability --corner tt,ss_cold_vdda_high,ff_hot_vdda_low,ss_cold_passives_bcs,ff_hot_passives_wcs --schematic`. It was then run against the rows that it could cost with `signoff sim signoff/motmux.toml stability --corner tt,ss_cold,ff_hot --schematic`, `signoff sim signoff/motmux.toml bufthd --corner ss_cold --schematic` and `signoff sim signoff/motmux.toml offset --corner ff_hot --schematic`, each with `-j 2`.
+
+The second attempt lowered XMPTAIL's own Veff. Its gate is XMPREF's, so every PMOS source on ibn (XMPREF, XMPTAIL, XMPSTACK, XMPCASN, XMPSW, XMPBOT and XMKEEP) was made wider by one factor, which keeps every current and lowers the current density. Twice the width gave 15.2% at ff_hot_vdda_low. Four times the width gave 13.5% and cost no row, but XMPTAIL still had only 0.24 V at 2.7 V input, and the seven sources' gate area grows from 113 to 452 um2. It was run on the schematic only and not taken. The seven sources are sized by the geometric program, so the form needs the program's constraints changed and the buffer drawn again, for a tail that still has only 0.24 V near 2.7 V.
+
+The third attempt lowered the switch reference where it is high. XMSWREF is a narrow diode at a large Veff, and at ff and 105 C the bias current is 1.45 times nominal while the mobility falls, so its 1.27 V at tt becomes 1.40 V. A wider XMSWREF lowers it most where its Veff is largest. At 1 um, twice the width, switch_ref fell to 1.11, 1.10 and 1.16 V at tt, ss_cold and ff_hot_vdda_low, and the flatness to 12.1% at the crossing (0.7 um gave 13.6%, 0.8 um 12.8%). Every row held. But the hand-over moved down at tt and ss_cold too, to 1.13 to 1.91 V and 1.11 to 1.73 V against 1.28 to 2.07 V and 1.19 to 1.81 V, with the edges found as the program's targets define them. With those edges the geometric program asks for input pairs of W 91.68 um and L 2.885 um (NMOS) and W 105.38 um and L 1.665 um (PMOS), beyond the netlists' rounding, and at 0.8 um still for W 91.10 um. The hand-over off mid-supply raises the program's harmonics per volt of step, and its THD constraints at tt and ss_cold are tight, so this form was not taken either.
+
+The third attempt's second form clamps switch_ref with two stacked NMOS diodes, XMCLAMP1 and XMCLAMP2 (2 um by 0.5 um each), from switch_ref to VSS. Their two thresholds, the upper one raised by body effect, fall at ff and at high temperature, where XMSWREF's voltage rises. The clamp takes 2.1 of XMPSW's 7.2 uA at ff_hot, 0.17 uA at tt and 1 nA at ss_cold (operating points at 1.5 V input, schematic).
+
+| Corner | switch_ref before (V) | switch_ref with the clamp (V) | XMPTAIL at 2.7 V input, before (V) | With the clamp (V) |
+|---|---|---|---|---|
+| tt | 1.268 | 1.256 | 0.71 | 0.72 |
+| ss_cold | 1.175 | 1.175 | 0.52 | 0.52 |
+| ff_hot_vdda_low | 1.403 | 1.258 | 0.28 | 0.39 |
+
+The hand-over moves at ff_hot alone, to 1.29 to 2.30 V from 1.44 to 2.46 V, and by 11 mV at tt. The program's edges were moved by those amounts (tt 1.28 to 2.07 V, ff_hot 1.29 to 2.31 V), and it gives the same sizes as before, with its ff_hot THD figure at -66.8 dBc against -66.3 dBc. The schematic runs of the attempts gave these figures.
+
+| Figure (schematic) | Before | Sources four times wider | XMSWREF 1 um | Clamp |
+|---|---|---|---|---|
+| gm flatness at ff_hot_vdda_low (%) | 19.2 | 13.5 | 12.1 | 13.2 |
+| gm flatness at ss_cold_vdda_high (%) | 8.7 | 8.7 | 8.6 | 8.7 |
+| gm flatness at ss_cold_passives_bcs (%) | 12.8 | 12.6 | 12.6 | 12.8 |
+| gm flatness at ff_hot_passives_wcs (%) | 10.1 | 10.3 | 9.7 | 10.0 |
+| gm flatness at tt, ss_cold, ff_hot (%) | 8.6, 9.5, 12.7 | 8.6, 9.5, 12.9 | 8.2, 9.4, 12.3 | 8.6, 9.5, 12.5 |
+| Phase margin at tt, ss_cold, ff_hot (deg) | 73.1, 73.9, 70.9 | 73.0, 73.8, 70.8 | 73.0, 73.8, 70.8 | 73.1, 73.9, 70.9 |
+| Phase margin, worst crossing (deg) | 67.9 | 67.8 | 67.9 | 67.9 |
+| thd_mismatch at ss_cold (dBc) | -64.55 | -64.49 | -64.50 | -65.43 |
+| Offset at ff_hot, worst input (mV) | 8.57 | 8.55 | 8.57 | 8.26 |
+
+The clamp's two devices change the order of every mismatch draw, so its 30-seed figures are new samples rather than the old seeds moved. With the clamp placed at the end of the buffer's netlist, which keeps the old order, the schematic gives -64.55 dBc at ss_cold, the same as without it to 0.001 dB, -64.42 and -65.24 dBc at tt and ff_hot against -64.40 and -64.71 dBc (`bufthd --corner tt,ff_hot`), and 8.57 mV of offset at ff_hot as before.
+
+The layout draws the two devices in the NMOS row beside XMSWREF, and the buffer grows from 202.2 by 246.2 um to 202.2 by 247.2 um (49,989 um2). After `make build/layout/buffer.gds`, `signoff extract signoff/buffer.toml buffer` matches it to the schematic, `signoff run signoff/buffer.toml --only drc,lvs` passes both checks, and the rules bench finds no violation. The same benches were then run on the extracted buffer, without `--schematic`.
+
+| Figure (extracted) | Before | Clamp |
+|---|---|---|
+| gm flatness at ff_hot_vdda_low (%) | 19.2 | 13.2 |
+| gm flatness at ss_cold_vdda_high (%) | 8.6 | 8.6 |
+| gm flatness at ss_cold_passives_bcs (%) | 12.8 | 12.8 |
+| gm flatness at ff_hot_passives_wcs (%) | 10.1 | 9.9 |
+| gm flatness at tt, ss_cold, ff_hot (%) | 8.6, 9.5, 12.6 | 8.6, 9.5, 12.4 |
+| Phase margin at tt, ss_cold, ff_hot (deg) | 72.8, 73.5, 70.7 | 72.8, 73.5, 70.6 |
+| Phase margin, worst crossing (deg) | 67.5 | 67.5 |
+| thd_mismatch at ss_cold, 30 seeds (dBc) | -64.71 | -62.27 |
+| thd_mismatch at ss_cold, 100 seeds (dBc) | -65.15 | -64.23 |
+| thd_mismatch at tt and ff_hot, 30 seeds (dBc) | not run | -63.33, -65.26 |
+| Offset at ff_hot, worst input (mV) | 6.27 | 6.68 |
+
+On the netlists that CI signs off, in which `layout/merge.py` writes one device for each drawn device of Magic's netlist, the same clamp moved the 30-seed thd_mismatch row to -60.76 dBc at ss_cold and -61.95 dBc at tt, against the -62 dBc limit, and -63.67 dBc at ff_hot (`signoff sim signoff/motmux.toml bufthd --corner ss_cold,tt,ff_hot -j 2` on commit a33687a with the clamp merged in). Without the clamp the same netlists give -64.85 dBc at ss_cold. The clamp carries 1 nA at ss_cold, so the change is in which draws each device takes, since the two new devices reorder Magic's netlist and every seed draws afresh. A row once met must not be missed, however, and the margin that the row keeps is what it is, so the clamp was not taken. The case stays in signoff/pending with its three recorded attempts. The best figure at ff_hot_vdda_low is 12.1% (XMSWREF 1 um, which moves the geometric program's sizes beyond the netlists' rounding), and the buffer as drawn gives 19.2%.
+
 ## Offset with 300 samples
 
 The offset bench was run with 300 mismatch samples at ff_hot, the corner where the 30-sample row is worst, at each of the row's inputs, with `make offset300` (schematic). The mean and sigma below are those of the 300 samples.
