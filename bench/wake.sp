@@ -50,8 +50,8 @@ save v(out) v(ready) v(xrig.pd) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.p
 set nostepsizelimit
 
 * ngspice cuts trtol to 1 for a deck with XSPICE devices unless xtrtol is set. At the
-* default of 7 the wake windows moved by 3.2 ns or less (0.2%) at tt, ss_cold and
-* ff_hot, in 0.6 of the time.
+* default of 7 the worst window moved by 3.2 ns or less (0.2%) at tt, ss_cold and
+* ff_hot, and each window by 8.4 ns or less (1%), in 0.6 of the time.
 set xtrtol=7
 tran 1n 6.73u
 
