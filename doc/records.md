@@ -588,3 +588,20 @@ Run on 2026-12-26 on copies of decks that signoff wrote, by hand with ngspice, o
 | no trtol=1, at ff_hot | ran through |
 
 No trtol=1 in the active bench at tt stopped it at 3.26 us (xrig.xclk.net1). Since a tolerance that runs through at one setting stops at a nearby one, both benches keep trtol=1 at every corner. They take the 5 ns step cap, and the function bench's first select moves from 1557 ns to 1307 ns and the active bench's window and pd pulse 250 ns earlier, which cuts time before the first sample in which nothing is measured.
+
+ngspice cuts trtol to 1 in any deck with XSPICE devices, which the wake and pd benches have for d_cosim, unless the variable xtrtol is set. Both benches were run on commit 6c23ab1 as signoff wrote them and on a copy with `set xtrtol=7` (`signoff sim signoff/motmux.toml wake pd --corner C`, one process each, merged netlists of the buffer and bias).
+
+| Figure | tt, trtol 1 / 7 | ss_cold, trtol 1 / 7 | ff_hot, trtol 1 / 7 |
+|---|---|---|---|
+| wake_high_ns | 1328.0 / 1326.1 | 1599.4 / 1596.2 | 1161.2 / 1162.8 |
+| pulse_wake_ns | 1330.0 / 1329.3 | 1417.8 / 1415.7 | 1124.9 / 1118.4 |
+| wake_low_ns | 917.03 / 915.76 | 944.62 / 940.25 | 851.33 / 842.95 |
+| pulse_gap_ns | 24.383 / 24.376 | 27.279 / 27.271 | 22.074 / 22.075 |
+| Wake CPU time (s) | 230 / 132 | 221 / 128 | 211 / 140 |
+| ipd_na | 19.015 / 19.032 | 15.107 / 15.120 | 61.607 / 61.608 |
+| entry_gap_ns | 24.383 / 24.375 | 27.280 / 27.263 | 22.074 / 22.071 |
+| mux_pd_mv | 0.3498 / 0.3479 | 0.0366 / 0.0357 | 0.749 / 0.740 |
+| entry_disturb_mv | 210.73 / 210.17 | 171.77 / 171.68 | 257.57 / 257.47 |
+| pd CPU time (s) | 137 / 85 | 124 / 81 | 123 / 90 |
+
+The worst wake window moved by 3.2 ns or less and each window by 8.4 ns or less (1%), and every pd figure by under 0.3%, so both benches now set xtrtol=7.
