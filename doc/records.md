@@ -604,4 +604,4 @@ ngspice cuts trtol to 1 in any deck with XSPICE devices, which the wake and pd b
 | entry_disturb_mv | 210.73 / 210.17 | 171.77 / 171.68 | 257.57 / 257.47 |
 | pd CPU time (s) | 137 / 85 | 124 / 81 | 123 / 90 |
 
-The worst wake window moved by 3.2 ns or less and each window by 8.4 ns or less (1%), and every pd figure by under 0.3%, so both benches now set xtrtol=7.
+The worst wake window moved by 3.2 ns or less and each window by 8.4 ns or less (1%). Every pd figure moved by under 0.3% but the parked mux node, which moved by 0.01 mV or less. Both benches now set xtrtol=7.
