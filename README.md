@@ -17,25 +17,30 @@ The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the op
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit 925d049, in which the buffer and the bias run as their extracted layouts in every bench, each tgate is a T-switch and pwrctl's power-on reset has its level detector. Against the run of commit 7f1cef4, with single transmission gates and the old reset, the settling moved from 680 to 675 ns, the wake-up from 1595 to 1592 ns (part of it from the wake bench's uncapped step), the power-down current from 38.4 to 62.5 nA, the model's agreement from 0.31 to 0.30 dB and its worst on-resistance from 327 to 329 Ohm, and every other figure in the table is the same at the digits shown. The schematic column is the run of 2026-12-26 on commit aa672fa, before they were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit RUNCOMMIT, in which the buffer and the bias run as their extracted layouts, with the fingers of each drawn device merged, in every bench, every whole-circuit bench simulates `circuit/motmux.sp`, and the park switch holds the mux node at VSS through power-down. Recorded runs, section Bench times, compares each figure with the run of commit ac2f6b6 on the same machine. The schematic column is the run of 2026-12-26 on commit aa672fa, before the buffer and the bias were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Schematic | Extracted | View | Worst at |
 |---|---|---|---|---|---|
 | THD at 10 kHz, 2.4 Vpp at mid-supply | -62 dBc (stretch -72 dBc) | -83.8 dBc | -83.8 dBc | channel | ff_hot |
-| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | -64.7 dBc | extracted | ss_cold |
-| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | 675 ns | channel | ss_cold |
+| THD of the buffer and bias, 30 mismatch seeds, mean plus three sigma | -62 dBc | -63.3 dBc | -64.9 dBc | extracted | ss_cold |
+| Settling of a 0.3 V to 2.7 V channel change to 1 mV | 1000 ns | 657 ns | 676 ns | channel | ss_cold |
 | Crosstalk from the adjacent channel, 1 MHz, 2 Vpp | -66 dB | -84.3 dB | -84.3 dB | channel | ss_cold |
-| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | 1592 ns | channel | ss_cold |
-| Power-down current, clock running | 200 nA | 33.7 nA | 62.5 nA | channel | ff_hot |
+| Wake-up from pd release to 1 mV, each of three windows | 2000 ns | 1568 ns | 1596 ns | channel | ss_cold |
+| Power-down current, clock running | 200 nA | 33.7 nA | 61.6 nA | channel | ff_hot |
+| Current from VDD in power-down, kit-cell sequencer, clock running | 10 nA | not built | 0.78 nA | channel | ff_hot |
 | Active current | 500 uA | 221 uA | 219 uA | channel | tt only |
-| Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | 6.27 mV | extracted | ff_hot, 2.7 V |
+| Offset, mean plus three sigma of 30 seeds at 0.3, 1.5, 1.65, 1.8 and 2.7 V | 9 mV | 7.63 mV | 6.69 mV | extracted | ff_hot, 2.7 V |
 | Channels within 9 mV of their input, whole circuit with its logic | 8 | 8 | 8 | channel | every corner |
 | Phase margin in unity gain with 5 pF, worst of 49 to 61 input levels | 60 deg | 70.6 deg | 70.7 deg | extracted | ff_hot |
+| Input stage gm flatness, spread of the unity-gain frequency over the input range | 15% | not built | 12.6% | extracted | ff_hot |
 | Bias start-up after power-down release | 500 ns | 87 ns | 102 ns | extracted | ss_cold |
 | Bias recovery after a VDDA dip to 2.4 V while enabled | 500 ns | 22 ns | 40 ns | extracted | tt |
 | A 30 ns pd pulse restarts the sequencer (wake bench, d_cosim) | restart | restart | restart | channel | every corner |
 | A 30 ns pd pulse restarts the kit-cell sequencer (active bench) | restart | restart | restart | channel | tt only |
 | ready low through power-down | low | low | low | channel | every corner |
+| Gap from the channel switch opening to the park switch closing at pd entry | 10 ns | not built | 22.1 ns | channel | ff_hot |
+| The same gap under a 30 ns pd pulse | 10 ns | not built | 22.1 ns | channel | ff_hot |
+| Mux node through power-down, largest magnitude | 1 mV | not built | 0.74 mV | channel | ff_hot |
 | Output shift with 1 mA drawn out of an unselected pad | 1 mV | not built | 0.001 mV | path | ff_hot |
 | Model's THD against the transistors' THD, magnitude of the difference | 3 dB | not built | 0.30 dB | model | ff_hot |
 | Model's switch on-resistance at mid-supply | 300 Ohm | not built | 232 Ohm | model | ss_cold |
@@ -56,11 +61,11 @@ The drawn blocks add these figures, from the same extracted run.
 | buffer | 49,787 um2 | 1,407 fF | 76 fF |
 | bias | 1,511 um2 | 98 fF | 10 fF |
 
-The rules bench finds no violation of LU.b or of the wide-metal spacing rules on either block. `signoff/buffer.toml` and `signoff/bias.toml` end in SIGNOFF PASS, with their stability row at 72.8, 73.5 and 70.7 deg and their start-up row at 98.4, 102.0 and 94.3 ns (tt, ss_cold, ff_hot).
+The rules bench finds no violation of LU.b or of the wide-metal spacing rules on either block. `signoff/buffer.toml` and `signoff/bias.toml` end in SIGNOFF PASS, with their stability row at 72.8, 73.5 and 70.7 deg and their start-up row at 97.7, 101.8 and 93.9 ns (tt, ss_cold, ff_hot) on the merged netlists.
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-All three configurations end in SIGNOFF PASS. `signoff/pending` still lists the gm flatness at one supply crossing, a row of the project's own, which CI prints.
+All three configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, lists the gm flatness at one supply crossing (19.2% at ff, 105 C with VDDA 3.0 V against the plan's 15%, a row of the project's own, with four recorded attempts in Recorded runs, section Block benches at the crossings) and the sixteen-input variant, which is not built yet.
 
 ### How the benches run the sequencer
 
