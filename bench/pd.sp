@@ -43,7 +43,7 @@ save v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.park_hv) v(xrig.xdut.xchanne
 set nostepsizelimit
 
 * ngspice cuts trtol to 1 for a deck with XSPICE devices unless xtrtol is set. At the
-* default of 7 the power-down current moved by 0.02 nA or less, the entry gap by 0.01 ns
+* default of 7 the power-down current moved by 0.02 nA or less, the entry gap by 0.02 ns
 * and the parked mux node by 0.01 mV at tt, ss_cold and ff_hot, in 0.65 of the time.
 set xtrtol=7
 tran 1n 4.52u
