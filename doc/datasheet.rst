@@ -150,7 +150,7 @@ Channel selection and ready
 
 sel is sampled on the rising clock edge. On the edge that registers a new sel, the old switch opens within a few nanoseconds and the new one closes after its level shifter's turn-on delay, so the two are never closed together (the break-before-make gap in the table). ready drops for that one clock cycle and returns on the next edge, once the new switch is closed.
 
-ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (675 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
+ready means that the switch is closed, not that out has settled. After a channel change, wait for the settling time in the table (676 ns at ss_cold for a 2.4 V step) from the edge that registered sel before you start a conversion. After a wake-up, out is settled at the wake-up time in the table.
 
 Power-down
 ----------
@@ -162,7 +162,7 @@ Input disturbance and charge
 
 The mux node holds about 1.05 pF. At a channel change the newly selected input must charge it from the old channel's level. On a rising change from 0.3 V to 2.7 V the new source delivers about 2.7 pC and the pad after its 1 kOhm source dips by about 1.3 V at first. On a falling change from 2.7 V to 0.3 V the new source takes up about 1.4 pC and its pad rises by 0.6 V to 0.76 V. The old input sees a smaller kick from its opening switch in both directions. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
 
-On a falling change the new channel's well leaves VDDA for the low input while the mux node is still high, so the junction between the switch PMOS and its well on the mux side can be forward-biased briefly. The settle bench prints the largest forward bias and the PSP model's junction current of both switch PMOS. The bias stays below 0.1 V at every corner (91 mV for a few nanoseconds at ss_cold), far from conduction, and the junction current stays below 1 fA, so the source sees no current through the junction beyond the charge above.
+On a falling change the new channel's well leaves VDDA for the low input while the mux node is still high, so the junction between the switch PMOS and its well on the mux side can be forward-biased briefly. The settle bench prints the largest forward bias and the PSP model's junction current of both switch PMOS. The bias stays below 0.1 V at every corner (91 mV for a few nanoseconds at ss_cold), far from conduction. The model gives no forward junction current at any corner, only reverse leakage of 23 fA or less, so the source sees no current through the junction beyond the charge above.
 
 Injection below VSS on an unselected pad
 ----------------------------------------

@@ -26,7 +26,7 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **thd_mismatch missed at ss_cold, -61.6 dBc against -62.** The program held the THD of a three-sigma N-to-P step to -62 dBc, but the row takes the mean plus three sigma of the seeds' THD in dB, which spreads by about 5 dB and lies 3 to 5 dB above the THD of a three-sigma step. The PMOS pair could not grow either, because the gm window at the nominal current pinned its W and L. The program now takes the gm window at each corner's own bias current, predicts the row's figure from the step's distribution, the hand-over's spread and the THD without mismatch, and holds it with one standard error of a 30-seed estimate to -62 dBc. The sweeps reach W 200 um for the larger PMOS pair. The row now reads -63.3 dBc at ss_cold.
 
-**gm flatness reached 19.2% at ff, 105 C, VDDA 3.0 V.** XMSWREF is a narrow diode at a large Veff, so the fast corner's higher bias current and the lower mobility when hot raise switch_ref from 1.27 V at tt to 1.40 V. Above it XMSW and XRSW left XMPTAIL 0.28 V, the tail left saturation above 2.3 V input and the GBW fell by a sixth. Two stacked NMOS diodes that clamp switch_ref at ff and hot, and carry almost nothing at tt and ss_cold, gave 13.2% there. Their two devices reorder the extracted netlist, so every mismatch seed draws afresh, and with the new draws the thd_mismatch row missed at ss_cold (-60.76 dBc) and tt (-61.95 dBc), so the clamp was not taken. PMOS sources twice as wide gave only 15.2%. The case stays in signoff/pending with three recorded attempts.
+**gm flatness reached 19.2% at ff, 105 C, VDDA 3.0 V.** XMSWREF is a narrow diode at a large Veff, so the fast corner's higher bias current and the lower mobility when hot raise switch_ref from 1.27 V at tt to 1.40 V. Above it XMSW and XRSW left XMPTAIL 0.28 V, the tail left saturation above 2.3 V input and the GBW fell by a sixth. Two stacked NMOS diodes that clamp switch_ref at ff and hot, and carry almost nothing at tt and ss_cold, gave 13.2% there. Their two devices reorder the extracted netlist, so every mismatch seed draws afresh, and with the new draws the thd_mismatch row missed at ss_cold (-60.76 dBc) and tt (-61.95 dBc), so the clamp was not taken. PMOS sources twice as wide gave only 15.2%. The case stays in signoff/pending with four recorded attempts.
 
 **A wider XMSWREF moved the program's sizes.** At 1 um it gave 12.1% at the crossing, but it also lowered the hand-over at tt and ss_cold by 0.08 to 0.16 V. Off mid-supply the hand-over gives the N-to-P step more harmonics in the program, whose THD constraints at tt and ss_cold are tight, and the program asked for input pairs 1.5% wider and longer, beyond the netlists' rounding. The clamp moved the hand-over at ff_hot alone, where the program's THD has 4.8 dB to spare, and kept the program's sizes.
 
@@ -55,11 +55,13 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **ngspice's default solver moved two figures.** With the default sparse solver, the THD bench at reltol 1e-5 showed a second harmonic near -87 dBc that was not in the circuit, and the settling bench at reltol 1e-4 slewed the 2.4 V step about 70 ns early. Both solvers gave the same THD (-86.5 dBc) and settling (615.5 ns) at ss_cold at reltol 1e-6, and KLU gave those figures at the benches' own tolerances, so every transient top-level deck now sets `.option klu`. KLU also cut the matrix work of the function bench from 148 s to 4 s. It breaks .noise, so no AC-noise deck uses it.
 
-**The clocked benches stalled once the step cap was lifted.** Without trtol=1 and the 0.5 ns cap, the function and active benches stopped with 'timestep too small' at 166 ns at ss_cold, on a clock edge while VDD_SW rose. trtol=1 alone runs them clean, so both keep it and drop the cap. The benches with XSPICE devices get trtol=1 from ngspice itself.
+**The clocked benches stalled once the step cap was lifted.** Without trtol=1 and the 0.5 ns cap, the function and active benches stopped with 'timestep too small' at 166 ns at ss_cold, on a clock edge while VDD_SW rose. trtol=1 alone runs them clean, so both keep it and drop the cap. ngspice sets trtol=1 itself in a deck with XSPICE devices, which the wake and pd benches take back to its default of 7 with xtrtol (Recorded runs, section Solver trials on the function and active benches).
 
 **The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.
 
 **An off pad driven below VSS pulled the selected channel.** With 1 mA drawn out of an off pad, the injection bench put its core node at -0.88 to -0.95 V, because padprot's grounded-gate clamp carries only 0.71 mA there at tt. The off switch NMOS then had 0.9 V from gate to source and drew 197 to 260 uA from the mux node, which moved the output by -329 to -469 mV. The tgate is now a T-switch. Two switches in series, each twice the old width, keep the on-resistance within 1.2 Ohm of the single gate's, and a 15 um clamp NMOS holds their midpoint within 35 mV of VSS while the switch is off, so the output switch stays off and the shift is 1 uV at most. A clamp gated by on_b closed while the output switch was still opening, pulled the mux node 130 mV toward VSS at a turn-off at ss_cold and added 29 ns to the settling there. The clamp now takes its gate from a local inverter of on with a weak pull-up, and the settling is 674 ns. The figures are in Recorded runs, section Injection below ground on an off channel.
+
+**The power-down benches ran a top level of their own.** The wake and pd benches built their top from the channel and the co-simulated sequencer in a rig of their own, so they never read `circuit/motmux.sp`. A copy of it with the sequencer on VDD instead of VDD_SW passed every row, because the function and active benches, which did read it, measure no power-down current, and the co-simulated sequencer draws no supply current. The top level now takes its sequencer from the bench as the subcircuit motmux_seq, every whole-circuit bench uses the one rig, and the pdcells bench holds the current from VDD in power-down with the kit-cell sequencer and the clock running. The copy draws 4420 nA there at tt against 0.015 nA.
 
 **The park switch opened in power-down.** pd_hv forced every level shifter off, the park shifter among them, so the mux node floated through power-down. In the pd bench at ff_hot, rerun with the node saved, it rose to 3.05 V as the switch opened, was still at 2.22 V 100 ns later and had drifted to 1.91 V at the end of the run (extracted buffer and bias). The shifter now has a second forcing input, force_on, whose small NMOS pulls the latch's x node low, so the latch turns on as it would on a commanded turn-on. The park shifter takes pd_hv there and VSS at force_off, and the other nine take pd_hv at force_off as before. The park switch therefore closes through the shifter's own delayed rising edge, 22 to 27 ns after the selected switch has opened at power-down entry and 22 to 27 ns after it under a 30 ns pd pulse. From 50 ns after the park switch closes the node stays within 0.75 mV of VSS. The figures are from the pd and wake benches at tt, ss_cold and ff_hot (extracted buffer and bias).
 
