@@ -103,15 +103,18 @@ test: logic cosim layout model pytest signoff pending
 demo: logic layout
 	signoff sim signoff/motmux.toml function --corner tt
 
-# power the whole circuit up in both supply orders, outside CI
+# power the whole circuit up in both supply orders, one run a case, outside CI
+POWERUP_JOBS ?= 3
 powerup: logic layout
-	signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2
+	signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot \
+		--at vdd_first=0,1 --at ramp=1u,100u --at pd_high=1,0 \
+		-j $(POWERUP_JOBS) --out build/powerup
 
 # run each block's shortest benches at the supply and passive crossings, outside CI
 crossings: layout
 	signoff sim bench/crossings.toml ron lshift pwrctl startup stability offset bufthd \
 		--corner ss_cold_vdda_high,ff_hot_vdda_low,ss_cold_passives_bcs,ff_hot_passives_wcs \
-		--out build/crossings
+		-j 2 --out build/crossings
 
 # run the offset row with 300 samples at its worst corner, outside CI
 OFFSET_CORNER ?= ff_hot

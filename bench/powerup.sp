@@ -3,15 +3,17 @@ motmux power-up in both supply orders, whole circuit with its transistor sequenc
 .include ../circuit/motmux_seq.sp
 .option trtol=1
 
-* case, set by alterparam before each run
+* case, one a run
+* make powerup sets each case on its own run through signoff's --at, so the cases share
+* the cores. Without --at the deck runs the first case alone.
 .param vdd_first=0 ramp=1u pd_high=1
 
 * ramp one supply, hold it alone for 500 ns, then ramp the other
 * The controller's logic shares VDD, so VDRV, and with it the clock and every control,
 * rises with VDD.
 .param hold=500n
-.param t_vdda={10n + vdd_first*(ramp + hold)}
-.param t_vdd={10n + (1 - vdd_first)*(ramp + hold)}
+.param t_vdda={vdd_first*(ramp + hold) + 10n}
+.param t_vdd={(1 - vdd_first)*(ramp + hold) + 10n}
 Vvdda VDDA 0 pwl(0 0 {t_vdda} 0 {t_vdda + ramp} {vdd})
 Vvdd VDD 0 pwl(0 0 {t_vdd} 0 {t_vdd + ramp} {vdd_logic})
 Vdrive VDRV 0 pwl(0 0 {t_vdd} 0 {t_vdd + ramp} {vdd_logic})
@@ -28,6 +30,7 @@ Vdrive VDRV 0 pwl(0 0 {t_vdd} 0 {t_vdd + ramp} {vdd_logic})
 .csparam t_max={t_max}
 .csparam logic_half={vdd_logic/2}
 .csparam analog_half={vdd/2}
+.csparam pd_state={pd_high}
 Vclk clk_src 0 pulse(0 {vdd_logic} {t_clock} 1n 1n 30.25n 62.5n)
 
 * hold the step near 0.5 ns once the clock runs
@@ -64,82 +67,105 @@ save i(Vvdda) i(Vvdd) v(VDDA) v(ready) v(xrig.xdut.en) v(xrig.xdut.xchannel.en_h
 save v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.on1) v(xrig.xdut.xchannel.on2) v(xrig.xdut.xchannel.on3)
 save v(xrig.xdut.xchannel.on4) v(xrig.xdut.xchannel.on5) v(xrig.xdut.xchannel.on6) v(xrig.xdut.xchannel.on7)
 save v(xrig.xdut.xchannel.park_hv) v(xrig.xdut.xchannel.pd_hv) v(xrig.xdut.vdd_sw) v(xrig.xdut.por_n)
+save v(xrig.xdut.xchannel.off0)
 set wr_singlescale
 set wr_vecnames
 
-foreach first 0 1
-  foreach ramp 1e-6 1e-4
-    foreach pd 1 0
-      alterparam vdd_first = $first
-      alterparam ramp = $ramp
-      alterparam pd_high = $pd
-      reset
-      if $first = 0
-        set order = vdda_first
-      else
-        set order = vdd_first
-      end
-      if $pd = 1
-        set state = pd_high
-      else
-        set state = pd_low
-      end
-      let ramp_us = $ramp * 1e6
-      set case = "{$order}_ramp_$&ramp_us"
-      set case = "{$case}us_$state"
-      echo "powerup: running $case"
-      tran 1n $&t_stop 0 $&t_max
+echo "powerup: running to $&t_stop s with the step capped at $&t_max s"
+tran 1n $&t_stop 0 $&t_max
+echo "powerup: measuring"
 
-      * count the switches closed at each point
-      * A switch counts as closed while its gate is above half VDDA and VDDA is above the
-      * thick-oxide NMOS threshold of 0.7 V. Below that no switch conducts, and the shifter
-      * outputs sit at no defined level.
-      let half = 0.5 * v(VDDA)
-      let closed = (v(xrig.xdut.xchannel.on0) gt half) + (v(xrig.xdut.xchannel.on1) gt half)
-      let closed = closed + (v(xrig.xdut.xchannel.on2) gt half) + (v(xrig.xdut.xchannel.on3) gt half)
-      let closed = closed + (v(xrig.xdut.xchannel.on4) gt half) + (v(xrig.xdut.xchannel.on5) gt half)
-      let closed = closed + (v(xrig.xdut.xchannel.on6) gt half) + (v(xrig.xdut.xchannel.on7) gt half)
-      let closed = closed + (v(xrig.xdut.xchannel.park_hv) gt half)
-      let closed = closed * (v(VDDA) gt 0.7)
-      let closed_max = vecmax(closed)
-      echo "{$case}_closed_max = $&closed_max"
+* count the closed channel switches and the park switch at each point
+* A switch counts as closed while its gate is above half VDDA and VDDA is above the
+* thick-oxide NMOS threshold of 0.7 V. Below that no switch conducts, and the shifter
+* outputs sit at no defined level.
+let half = 0.5 * v(VDDA)
+let powered = v(VDDA) gt 0.7
+let channels = (v(xrig.xdut.xchannel.on0) gt half) + (v(xrig.xdut.xchannel.on1) gt half)
+let channels = channels + (v(xrig.xdut.xchannel.on2) gt half) + (v(xrig.xdut.xchannel.on3) gt half)
+let channels = channels + (v(xrig.xdut.xchannel.on4) gt half) + (v(xrig.xdut.xchannel.on5) gt half)
+let channels = channels + (v(xrig.xdut.xchannel.on6) gt half) + (v(xrig.xdut.xchannel.on7) gt half)
+let channels = channels * powered
+let park = (v(xrig.xdut.xchannel.park_hv) gt half) * powered
+let channels_max = vecmax(channels)
+let park_max = vecmax(park)
+let with_park_max = vecmax(channels * park)
+let last = length(time) - 1
+let park_end = park[last]
+let channels_end = channels[last]
+echo "channels_closed_max = $&channels_max"
+echo "park_closed_max = $&park_max"
+echo "channels_with_park_max = $&with_park_max"
+echo "park_closed_end = $&park_end"
 
-      * peak supply currents over the ramps, before the clock starts
-      let ramping = time lt t_clock
-      let vdda_peak = 1e6 * vecmax(-i(Vvdda) * ramping)
-      let vdd_peak = 1e6 * vecmax(-i(Vvdd) * ramping)
-      echo "{$case}_vdda_peak_ua = $&vdda_peak"
-      echo "{$case}_vdd_peak_ua = $&vdd_peak"
+* peak supply currents over the ramps, before the clock starts
+let ramping = time lt t_clock
+let vdda_peak = 1e6 * vecmax(-i(Vvdda) * ramping)
+let vdd_peak = 1e6 * vecmax(-i(Vvdd) * ramping)
+echo "vdda_peak_ua = $&vdda_peak"
+echo "vdd_peak_ua = $&vdd_peak"
 
-      * judge the case
-      * With pd high, en (sequencer and shifted) and ready must never rise. With pd low,
-      * ready must stay low until the clock runs and then rise with channel 0 alone closed.
-      let en_max = vecmax(v(xrig.xdut.en))
-      let en_hv_max = vecmax(v(xrig.xdut.xchannel.en_hv))
-      let ready_max = vecmax(v(ready))
-      let ready_early = vecmax(v(ready) * ramping)
-      let last = length(time) - 1
-      let ready_end = v(ready)[last]
-      let on0_end = v(xrig.xdut.xchannel.on0)[last] gt half[last]
-      let closed_end = closed[last]
-      let ready_rise = vecmin(time + (v(ready) lt logic_half))
-      if $pd = 1
-        let stays_off = (en_max lt logic_half) * (en_hv_max lt analog_half) * (ready_max lt logic_half)
-        echo "{$case}_stays_off = $&stays_off"
-      else
-        let wakes = (ready_early lt logic_half) * (ready_end gt logic_half) * on0_end * (closed_end eq 1)
-        echo "{$case}_wakes = $&wakes"
-        if ready_rise lt t_stop
-          let ready_ns = 1e9 * (ready_rise - t_clock)
-          echo "{$case}_ready_after_clock_ns = $&ready_ns"
-        end
-      end
-
-      * keep the case's waveforms for a closer look
-      wrdata powerup_{$case}.txt v(VDDA) closed i(Vvdda) i(Vvdd) v(ready) v(xrig.xdut.en)
-+ v(xrig.xdut.xchannel.en_hv) v(xrig.xdut.xchannel.pd_hv) v(xrig.xdut.vdd_sw) v(xrig.xdut.por_n)
+* read the power-on reset as the porramp bench does
+* por_n counts as low below 30% of VDD_SW and as released above half of it. It must be
+* low as VDD_SW first passes 0.8 V, and the release is its first rise after that.
+let sw = v(xrig.xdut.vdd_sw)
+let low = v(xrig.xdut.por_n) lt 0.3*sw
+let sw_max = vecmax(sw)
+echo "vdd_sw_max_v = $&sw_max"
+if sw_max ge 0.8
+  let m = sw ge 0.8
+  let t_08 = vecmin(time*m + t_stop*(1 - m))
+  let m = (time ge t_08) * (time le t_08 + 1p)
+  let low_08 = vecmax(low*m)
+  echo "por_low_at_0v8 = $&low_08"
+  let m = (time ge t_08) * (v(xrig.xdut.por_n) gt 0.5*sw)
+  if low_08 gt 0.5
+    if vecmax(m) gt 0.5
+      let t_release = vecmin(time*m + t_stop*(1 - m))
+      let m = (time ge t_release) * (time le t_release + 1p)
+      let v_release = vecmax(sw*m)
+      let m = time gt t_release + 10n
+      let relow = vecmax(low*m)
+      echo "por_release_vsw_v = $&v_release"
+      echo "por_low_again = $&relow"
+    else
+      echo "powerup: por_n stays low after VDD_SW passes 0.8 V"
     end
   end
 end
+
+* judge the case
+* With pd high, en (sequencer and shifted) and ready must never rise, no channel switch
+* may close and park must end closed. With pd low, ready must stay low until the clock
+* runs and then rise with channel 0 alone closed and park open. In either case no two
+* channel switches, nor a channel switch and park, may be closed at once.
+let en_max = vecmax(v(xrig.xdut.en))
+let en_hv_max = vecmax(v(xrig.xdut.xchannel.en_hv))
+let ready_max = vecmax(v(ready))
+let ready_early = vecmax(v(ready) * ramping)
+let ready_end = v(ready)[last]
+let on0_end = v(xrig.xdut.xchannel.on0)[last] gt half[last]
+let ready_rise = vecmin(time + (v(ready) lt logic_half))
+let exclusive = (channels_max le 1) * (with_park_max eq 0)
+if pd_state gt 0.5
+  let quiet = (en_max lt logic_half) * (en_hv_max lt analog_half) * (ready_max lt logic_half)
+  let stays_off = quiet * (channels_max eq 0) * park_end * exclusive
+  echo "stays_off = $&stays_off"
+else
+  let connected = on0_end * (channels_end eq 1) * (park_end eq 0)
+  let wakes = (ready_early lt logic_half) * (ready_end gt logic_half) * connected * exclusive
+  echo "wakes = $&wakes"
+  if ready_rise lt t_stop
+    let ready_ns = 1e9 * (ready_rise - t_clock)
+    echo "ready_after_clock_ns = $&ready_ns"
+  end
+end
+
+* keep the waveforms for a closer look
+wrdata powerup.txt v(VDDA) channels park i(Vvdda) i(Vvdd) v(ready) v(xrig.xdut.en)
++ v(xrig.xdut.xchannel.en_hv) v(xrig.xdut.xchannel.pd_hv) v(xrig.xdut.vdd_sw) v(xrig.xdut.por_n)
++ v(xrig.xdut.xchannel.park_hv) v(xrig.xdut.xchannel.on0) v(xrig.xdut.xchannel.on1) v(xrig.xdut.xchannel.on2)
++ v(xrig.xdut.xchannel.on3) v(xrig.xdut.xchannel.on4) v(xrig.xdut.xchannel.on5) v(xrig.xdut.xchannel.on6)
++ v(xrig.xdut.xchannel.on7) v(xrig.xdut.xchannel.off0)
 .endc
 .end
