@@ -44,6 +44,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 
 **The power-on reset never asserted on a slow VDD ramp.** With VDDA absent, pd_hv sits at 0 V, so VDD_SW follows VDD from about 0.5 V, and the reset release's RC, far faster than the ramp, kept release at VDD_SW, so por_n followed VDD_SW. The porramp bench (schematic) found por_n already high when VDD_SW passed 0.8 V on 100 us ramps at tt and ff_hot, with VDD first and also with VDDA first, where the pd latch switches VDD_SW on partway up VDD's ramp. A detector on VDD_SW now keeps XC2 empty, and so por_n low, until VDD_SW passes about 0.9 V. In it a thick-oxide NMOS with its gate on VDD_SW pulls against the mirrored current of a thin-oxide NMOS with its gate on 0.6 of VDD_SW. The two oxides' thresholds differ by nearly the same amount at every corner, so the trip holds still from ss at -40 C to ff at 105 C, where either threshold alone moves with the corner. After the trip the detector cuts its divider and its comparator, so it draws only leakage while awake, and nothing in power-down. Two versions failed on the way. One fed its divider through a PMOS that it cut at the trip, and that cut fought the trip and left the detector at mid-level. Another tripped early at ss_cold on the fast step of VDD_SW when the pd latch flips with VDDA up, because det_s lagged, which a weaker pull-up in its first inverter fixed. In the porramp bench at tt, ss_cold and ff_hot (schematic) por_n was then low from 0.1 V to beyond 0.8 V in every case, and in the pwrctl bench at the same corners (schematic) the release came 1.8 to 14.8 ns later than before.
 
+**The reset release passed pwrctl's 100 ns budget at ss, -40 C.** The RC that delays the release starts only at the level detector's trip, near the end of VDD_SW's rise, so the release came 108.1 ns after VDD_SW reached 90% of VDD at the crossing with VDDA at 3.6 V, against 93.4 ns before the detector, and 108.0 ns at ss_cold in the pwrctl bench (schematic). It is not mended yet. The wake-up row, which the budget serves, still holds (1592 ns against 2000 ns), and the miss is listed in signoff/pending.
+
 ## Whole channel
 
 **The top-level benches stopped with 'timestep too small'.** With DC supplies the operating point of the whole channel did not converge, and once it did, the kit's MOS models stalled the transient at clock edges that passed through the kit's clock buffer. Every top-level bench now ramps both supplies from zero in 100 ns with pd held high, caps the step at 0.5 ns and sets trtol=1, which the clocked benches state in a comment.
@@ -54,6 +56,8 @@ Each failure met while the blocks were designed, with its cause and the fix. Fig
 **The clocked benches stalled once the step cap was lifted.** Without trtol=1 and the 0.5 ns cap, the function and active benches stopped with 'timestep too small' at 166 ns at ss_cold, on a clock edge while VDD_SW rose. trtol=1 alone runs them clean, so both keep it and drop the cap. The benches with XSPICE devices get trtol=1 from ngspice itself.
 
 **The pwrctl bench stalled at ff, 105 C, VDDA 3.0 V.** At that crossing the kit's MOS models stopped with 'timestep too small' at a clock edge of the bench's stand-in flip-flops. The deck now sets trtol=1, and the crossing gives the same release time as a run without the step cap.
+
+**The power-up bench counted every channel switch closed at tt.** While VDDA passes 0.65 to 0.71 V, before pd_hv or the sequencer has set the shifters, their latches are still undefined and every channel gate rises to 0.41 to 0.42 V, above half VDDA, before it falls back as the latches settle. With VDDA above 0.7 V this lasted 3 to 4 ns, so the bench counted eight channel switches closed in both cases run at tt (VDDA first with pd high and VDD first with pd low, 1 us ramps). The gates stay 0.28 V below the switch NMOS threshold with every input at 0 V, and ss_cold and ff_hot show no such count. It is not mended yet, and it is listed in signoff/pending. The figures are in Recorded runs, section Power-up in either supply order.
 
 **An off pad driven below VSS pulled the selected channel.** With 1 mA drawn out of an off pad, the injection bench put its core node at -0.88 to -0.95 V, because padprot's grounded-gate clamp carries only 0.71 mA there at tt. The off switch NMOS then had 0.9 V from gate to source and drew 197 to 260 uA from the mux node, which moved the output by -329 to -469 mV. The tgate is now a T-switch. Two switches in series, each twice the old width, keep the on-resistance within 1.2 Ohm of the single gate's, and a 15 um clamp NMOS holds their midpoint within 35 mV of VSS while the switch is off, so the output switch stays off and the shift is 1 uV at most. A clamp gated by on_b closed while the output switch was still opening, pulled the mux node 130 mV toward VSS at a turn-off at ss_cold and added 29 ns to the settling there. The clamp now takes its gate from a local inverter of on with a weak pull-up, and the settling is 674 ns. The figures are in Recorded runs, section Injection below ground on an off channel.
 

@@ -1,6 +1,6 @@
 # Recorded runs
 
-Runs made outside CI, each with the command that made it. The sections up to Power-up in either supply order are schematic runs, and each later section names its view.
+Runs made outside CI, each with the command that made it. The sections up to Power-up in either supply order are schematic runs unless they name another view, and each later section names its view.
 
 ## Sequencer leakage
 
@@ -117,7 +117,9 @@ The row is missed (pulse_restart = 0, ready reaches 1.2 V between 2330 ns and 28
 
 ## Block benches at the crossings
 
-Each block's shortest benches were run once at the crossings that the independent supplies and the passives' own corners allow, with `make crossings` (schematic). The corners are defined in bench/crossings.toml, outside signoff/, so CI does not run them. The rows there hold each block to its budget in the architecture. bufthd takes two mismatch seeds, the fewest that signoff accepts for a mismatch row.
+Each block's shortest benches were run once at the crossings that the independent supplies and the passives' own corners allow, with `make crossings`, which runs `signoff sim bench/crossings.toml ron lshift pwrctl startup stability offset bufthd --corner ss_cold_vdda_high,ff_hot_vdda_low,ss_cold_passives_bcs,ff_hot_passives_wcs -j 2 --out build/crossings`. The corners are defined in bench/crossings.toml, outside signoff/, so CI does not run them. The rows there hold each block to its budget in the architecture. bufthd takes two mismatch seeds, the fewest that signoff accepts for a mismatch row. The buffer and the bias run as the merged netlists of their extraction, named by the same `merged` entry of [vars] and `extracted` key on each [[cell]] as in signoff/motmux.toml, so the start-up, stability, offset and bufthd benches simulate what CI simulates. padprot, the tgate, lshift and pwrctl are schematics. In the second table each figure of the old run, made on the schematics of every block before the buffer and the bias were drawn (recorded in commit ff9444c), follows in parentheses.
+
+The run of 2026-12-26 on commit 35f3025 took 3.3 minutes and 6.6 CPU-minutes. A run took 1 to 3 s for ron, startup, bufthd (each seed) and offset (each input), 12 to 13 s for lshift, 29 to 32 s for pwrctl and 29 to 75 s for stability.
 
 | Corner | Process | Temperature | VDDA | VDD | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -128,21 +130,27 @@ Each block's shortest benches were run once at the crossings that the independen
 
 | Figure | Limit | ss_cold_vdda_high | ff_hot_vdda_low | ss_cold_passives_bcs | ff_hot_passives_wcs |
 |---|---|---|---|---|---|
-| Pad and open switch leakage (nA) | 5 | 0.00001 | 0.68 | 0.000004 | 0.94 |
-| Switch on-resistance, worst (Ohm) | 400 | 241 | 379 | 284 | 326 |
-| Shifter turn-on (ns) | 15 to 40 | 30.2 | 26.0 | 23.3 | 32.4 |
-| Shifter turn-off (ns) | 5 | 3.13 | 2.23 | 2.95 | 2.20 |
-| Break-before-make gap (ns) | 5 | 27.0 | 23.8 | 20.3 | 30.2 |
-| Reset release after VDD_SW is up (ns) | 100 | 93.4 | 62.7 | 64.5 | 92.6 |
-| Power control in power-down (nA) | 10 | 0.001 | 1.15 | 0.001 | 1.59 |
-| Bias start-up (ns) | 500 | 82.6 | 52.2 | 72.2 | 89.6 |
-| Bias recovery after the VDDA dip (ns) | 500 | 30 | 0 | 8 | 28 |
-| Phase margin, worst level (deg) | 60 | 74.4 | 70.3 | 67.6 | 76.4 |
-| gm flatness (%) | 15 in the plan | 8.5 | 20.4 | 12.5 | 10.6 |
-| Offset of the matched buffer, worst input (mV) | 9 | 0.04 | 0.16 | 0.05 | 0.16 |
-| Buffer THD, two seeds, worst (dBc) | -62 | -80.1 | -74.6 | -78.9 | -78.3 |
+| Pad and open switch leakage (nA) | 5 | 0.00006 (0.00001) | 1.83 (0.68) | 0.000009 (0.000004) | 3.33 (0.94) |
+| Switch on-resistance, worst (Ohm) | 400 | 242 (241) | 381 (379) | 285 (284) | 328 (326) |
+| Shifter turn-on (ns) | 15 to 40 | 30.5 (30.2) | 26.3 (26.0) | 23.6 (23.3) | 32.7 (32.4) |
+| Shifter turn-off (ns) | 5 | 3.45 (3.13) | 2.57 (2.23) | 3.25 (2.95) | 2.51 (2.20) |
+| Break-before-make gap (ns) | 5 | 27.0 (27.0) | 23.8 (23.8) | 20.3 (20.3) | 30.2 (30.2) |
+| Park shifter's turn-on when forced by pd_hv (ns) | | 30.6 | 26.7 | 23.9 | 33.0 |
+| Gap from a shifter's forced turn-off to park's forced turn-on (ns) | | 27.6 | 23.5 | 20.6 | 30.1 |
+| Reset release after VDD_SW is up (ns) | 100 | 108.1 (93.4) | 64.7 (62.7) | 77.9 (64.5) | 93.6 (92.6) |
+| Power control in power-down (nA) | 10 | 0.001 (0.001) | 1.15 (1.15) | 0.0009 (0.001) | 1.59 (1.59) |
+| Bias start-up (ns) | 500 | 98.3 (82.6) | 95.7 (52.2) | 87.7 (72.2) | 110.1 (89.6) |
+| Bias recovery after the VDDA dip (ns) | 500 | 48 (30) | 24 (0) | 28 (8) | 48 (28) |
+| Phase margin, worst level (deg) | 60 | 74.3 (74.4) | 70.4 (70.3) | 67.5 (67.6) | 76.4 (76.4) |
+| gm flatness (%) | 15 in the plan | 8.6 (8.5) | 19.2 (20.4) | 12.8 (12.5) | 10.1 (10.6) |
+| Offset of the matched buffer, worst input (mV) | 9 | 0.04 (0.04) | 0.16 (0.16) | 0.05 (0.05) | 0.16 (0.16) |
+| Buffer THD, two seeds, worst (dBc) | -62 | -69.2 (-80.1) | -67.3 (-74.6) | -69.4 (-78.9) | -70.3 (-78.3) |
 
-Every row holds at every crossing. At ff_hot_vdda_low the pwrctl bench first stopped with 'timestep too small' at a clock edge of its stand-in flip-flops, and `.option trtol=1` in the deck cleared it (por_release_ns 62.7 ns with it, 62.8 ns with the step cap removed instead).
+The reset release misses pwrctl's 100 ns budget at ss_cold_vdda_high with 108.1 ns, against 93.4 ns before. Its RC now starts at the level detector's trip, near the end of VDD_SW's rise (section Power-on reset on slow supply ramps, where the pwrctl bench gives 108.0 ns at ss_cold), and the release moved by 1 to 15 ns at the crossings. The miss is listed in signoff/pending. The leakage grew at the hot crossings and the worst on-resistance by up to 2 Ohm, because each tgate is now a T-switch (section Injection below ground on an off channel). The shifter's turn-on and turn-off grew by 0.3 ns, since the lshift bench now loads the shifter with the T-switch, and the gap did not move. The forced turn-on of the park shifter, new with the park change, comes 0.2 to 0.3 ns after the commanded one.
+
+The bias start-up grew by 15 to 44 ns, the recovery after the dip by 18 to 24 ns and the buffer THD of the worse seed by 7 to 11 dB. The same benches on the schematics (`signoff sim bench/crossings.toml startup bufthd stability --schematic` at the four crossings) gave a start-up of 83.7, 50.4, 72.4 and 89.2 ns, a recovery of 30, 0, 8 and 26 ns and a worse seed of -78.2, -73.8, -76.4 and -78.1 dBc, within 2 ns, 2 ns and 2.5 dB of the old figures, so these three moves come with the extraction. The extracted bias carries 98 fF of wiring that its schematic leaves out (section Drawn buffer and bias). The first bufthd seed gives the same THD within 1.5 dB in both views, and the second is 6 to 12 dB worse on the extraction. The two netlists list the devices in different orders, so a seed need not draw the same mismatch for a device in both. Over ten seeds (`--samples 10` at ss_cold_vdda_high and ff_hot_vdda_low) the extraction gave a mean of -74.7 and -72.5 dBc and a worst of -69.0 and -67.3 dBc, and the schematics -76.9 and -76.0 dBc and -71.0 and -71.1 dBc, with a standard deviation of 3.1 to 3.9 dB in each. The extraction therefore costs 2 to 4 dB there, and the rest of the move in the two-seed figure is the draw. The phase margin moved by 0.1 deg and the offset by 0.01 mV at most, and the power-down current did not move. The gm flatness at ff_hot_vdda_low is 19.2% in both views now (19.25% on the schematic), so its fall from 20.4% is not the extraction's. The buffer's schematic has changed since the old run (each pair as two units, the long resistors as bars and no wire-load estimates), and the fall was not broken down further.
+
+Every other row holds at every crossing. At ff_hot_vdda_low the pwrctl bench first stopped with 'timestep too small' at a clock edge of its stand-in flip-flops, and `.option trtol=1` in the deck cleared it (por_release_ns 62.7 ns with it, 62.8 ns with the step cap removed instead).
 
 The gm flatness misses the plan's 15% at ff_hot_vdda_low. Above 2.3 V the pmos tail XMPTAIL has 0.27 V left across it (VDDA 3.0 V, tail_p 2.73 V at 2.7 V input), because XMSWREF's 1.41 V, XMSW's source-gate drop of 0.96 V and 0.36 V across XRSW stack under it. It leaves saturation, the nmos tail receives less current, and the GBW falls from 9.1 MHz at 2.1 V to 7.6 MHz at 2.7 V. No row is missed there (phase margin 70.3 deg, THD -74.6 dBc), so the case is listed in signoff/pending rather than mended.
 
@@ -209,34 +217,48 @@ Before the blocks were drawn, the clean-clone CI run of 2026-12-25 on commit 218
 
 The powerup bench runs the whole circuit with its kit-cell sequencer through eight cases at each corner: VDDA before VDD and VDD before VDDA, ramps of 1 us and 100 us, and pd held high from the start (as the README asks) or low from the start. The second supply starts 500 ns after the first is up. VDRV, and with it every control, rises with VDD. rst_n is released throughout, so only the macro's own power-on reset clears the sequencer, and the inputs are grounded through their 1 kOhm sources. The clock is held low through the ramps and runs for twenty cycles from 200 ns after both supplies are up.
 
-A switch counts as closed while its gate (on0 to on7, park_hv) is above half VDDA and VDDA is above 0.7 V. The peak currents are taken over the ramps, before the clock starts. With pd high, a case passes (stays_off) when en, en_hv and ready never rise. With pd low, it passes (wakes) when ready stays low until the clock runs and then rises with channel 0 the only switch closed.
+Each case is a run of its own. The deck takes the case as three parameters (vdd_first, ramp and pd_high), and `make powerup` sets them with signoff's `--at`, which runs every combination at each corner as a separate ngspice process, three at a time.
 
-The run was `signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot -j 2 --out build/work/seq/powerup`, which `make powerup` runs with the default output folder. It took 8930 s CPU at ss_cold and 3630 s at ff_hot.
+A switch counts as closed while its gate is above half VDDA and VDDA is above 0.7 V. The bench counts the closed channel switches (on0 to on7) and the park switch (park_hv) apart. With pd high, a case passes (stays_off) when en, en_hv and ready never rise, no channel switch closes and park is closed at the end. With pd low, it passes (wakes) when ready stays low until the clock runs and then rises with channel 0 the only switch closed and park open. In no case may two channel switches, or a channel switch and park, be closed at once. The peak currents are taken over the ramps, before the clock starts. The power-on reset is read as in the porramp bench, so por_n counts as low below 30% of VDD_SW and as released above half of it. The bench prints whether por_n was low as VDD_SW first passed 0.8 V and VDD_SW at its first release after that. It prints neither where VDD_SW stays below 0.8 V.
 
-| Case | Corner | Switches closed at most | VDDA peak (uA) | VDD peak (uA) | Outcome |
-|---|---|---|---|---|---|
-| VDDA first, 1 us, pd high | ss_cold | 0 | 86.5 | 0.28 | stays off |
-| VDDA first, 1 us, pd high | ff_hot | 0 | 44.0 | 0.30 | stays off |
-| VDDA first, 100 us, pd high | ss_cold | 0 | 8.35 | 0.003 | stays off |
-| VDDA first, 100 us, pd high | ff_hot | 0 | 0.45 | 0.004 | stays off |
-| VDD first, 1 us, pd high | ss_cold | 0 | 42.9 | 4.91 | stays off |
-| VDD first, 1 us, pd high | ff_hot | 0 | 29.9 | 77.8 | stays off |
-| VDD first, 100 us, pd high | ss_cold | 0 | 0.57 | 2.06 | stays off |
-| VDD first, 100 us, pd high | ff_hot | 0 | 0.36 | 79.5 | stays off |
-| VDDA first, 1 us, pd low | ss_cold | 1 | 1171 | 285 | wakes, ready 690 ns after the clock starts |
-| VDDA first, 1 us, pd low | ff_hot | 1 | 1813 | 324 | wakes, ready 689 ns after the clock starts |
-| VDDA first, 100 us, pd low | ss_cold | 1 | 928 | 99.6 | wakes, ready 690 ns after the clock starts |
-| VDDA first, 100 us, pd low | ff_hot | 1 | 1624 | 129 | wakes, ready 689 ns after the clock starts |
-| VDD first, 1 us, pd low | ss_cold | 1 | 45.5 | 536 | wakes, ready 690 ns after the clock starts |
-| VDD first, 1 us, pd low | ff_hot | 1 | 38.6 | 77.9 | wakes, ready 689 ns after the clock starts |
-| VDD first, 100 us, pd low | ss_cold | 1 | 1.79 | 2.06 | wakes, ready 690 ns after the clock starts |
-| VDD first, 100 us, pd low | ff_hot | 1 | 0.66 | 1.17 | wakes, ready 689 ns after the clock starts |
+The run of 2026-12-26 on commit 35f3025 was `make powerup`, which runs `signoff sim signoff/motmux.toml powerup --corner ss_cold,ff_hot --at vdd_first=0,1 --at ramp=1u,100u --at pd_high=1,0 -j 3 --out build/powerup`. The buffer and the bias ran as their extracted layouts with the fingers of each device merged, and the other blocks as schematics, with each tgate a T-switch, pwrctl's level detector and the park shifter forced on by pd_hv. The sixteen runs took 102.4 minutes on the machine and 291 CPU-minutes in all, with other ngspice runs beside them for part of the time. The CPU column gives each run's own time, read from /proc every 2 s while it ran.
 
-No case closed two switches at once, and with pd high no switch closed at all. The largest currents flow with pd low and VDDA up first, when VDD's rise flips the pd latch. VDDA then supplies up to 1.8 mA while pd_hv falls through mid-level, and VDD up to 324 uA, which with VDD_SW still at 0 V can only pass through XM13 into XM14. On the 100 us ramps the VDD peak comes a little later, as VDD_SW's capacitor charges. With VDD first and pd low at ss_cold, VDD's 536 uA charges VDD_SW's capacitor once VDDA drives pd_hv low. With pd high, the largest VDD current is the 79.5 uA at ff_hot while pd_hv rises through mid-level behind a slow VDDA, again through XM13 and XM14.
+| Case | Corner | Channel switches closed at most | Park | VDDA peak (uA) | VDD peak (uA) | Outcome | Reset release at VDD_SW (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| VDDA first, 1 us, pd high | ss_cold | 0 | closed at the end | 88.9 | 0.28 | stays off | VDD_SW stays below 2.0 mV | 1128 |
+| VDDA first, 1 us, pd high | ff_hot | 0 | closed at the end | 51.7 | 0.30 | stays off | VDD_SW stays below 2.4 mV | 385 |
+| VDDA first, 100 us, pd high | ss_cold | 0 | closed at the end | 8.06 | 0.003 | stays off | VDD_SW stays below 1.7 mV | 1885 |
+| VDDA first, 100 us, pd high | ff_hot | 0 | closed at the end | 0.94 | 0.004 | stays off | VDD_SW stays below 2.4 mV | 726 |
+| VDD first, 1 us, pd high | ss_cold | 0 | closed at the end | 55.9 | 4.86 | stays off | VDD_SW reaches 0.24 V | 1162 |
+| VDD first, 1 us, pd high | ff_hot | 0 | closed at the end | 48.2 | 77.2 | stays off | 1.032, asserted again by pd | 405 |
+| VDD first, 100 us, pd high | ss_cold | 0 | closed at the end | 2.44 | 4.91 | stays off | VDD_SW reaches 0.72 V | 1805 |
+| VDD first, 100 us, pd high | ff_hot | 0 | closed at the end | 0.85 | 79.0 | stays off | 0.897, asserted again by pd | 719 |
+| VDDA first, 1 us, pd low | ss_cold | 1 | open at the end | 1072 | 285 | wakes, ready 690 ns after the clock starts | 1.059 | 1322 |
+| VDDA first, 1 us, pd low | ff_hot | 1 | open at the end | 1680 | 324 | wakes, ready 689 ns after the clock starts | 1.026 | 486 |
+| VDDA first, 100 us, pd low | ss_cold | 1 | open at the end | 876 | 99.5 | wakes, ready 690 ns after the clock starts | 0.891 | 2142 |
+| VDDA first, 100 us, pd low | ff_hot | 1 | open at the end | 1541 | 128 | wakes, ready 689 ns after the clock starts | 0.896 | 759 |
+| VDD first, 1 us, pd low | ss_cold | 1 | open at the end | 58.7 | 535 | wakes, ready 690 ns after the clock starts | 1.077 | 1228 |
+| VDD first, 1 us, pd low | ff_hot | 1 | open at the end | 47.6 | 77.3 | wakes, ready 689 ns after the clock starts | 1.032 | 492 |
+| VDD first, 100 us, pd low | ss_cold | 1 | open at the end | 2.43 | 21.4 | wakes, ready 690 ns after the clock starts | 1.066 | 2067 |
+| VDD first, 100 us, pd low | ff_hot | 1 | open at the end | 0.84 | 35.1 | wakes, ready 689 ns after the clock starts | 0.897 | 743 |
 
-With VDD first over 100 us at ff_hot, VDD_SW follows VDD from about 0.5 V and por_n follows VDD_SW, so the power-on reset never asserts. With pd high the sequencer is held in reset by pd itself. With pd low it starts from whatever state its flip-flops powered up in. It woke correctly in this run, but that state is not defined, so this case is listed in signoff/pending. At ss_cold the same case held por_n low until VDD was fully up, and with VDDA first it stayed low for 60 ns to 130 ns after VDD_SW came up. pwrctl has since been changed (section Power-on reset on slow supply ramps), and this bench was not run again.
+Every case passed. No case closed two channel switches at once or a channel switch together with park, and with pd high no channel switch closed at all. In every case park closes as VDDA rises, at 0.70 to 1.28 V of VDDA, held by pd_hv or by the sequencer's park output. Before the park change it stayed open with pd high, so the old table counted 0 switches there and 1 (park or channel 0) with pd low. With pd low park opens 28.5 ns (ss_cold) and 23.1 ns (ff_hot) before channel 0 closes.
 
-The first run of this bench capped the step at a two-thousandth of the ramp (50 ns for the 100 us ramps) and had no guard source. It stopped with 'timestep too small' in three cases, so signoff voided it. These were VDDA first, 100 us, pd low at ff_hot (155.6 us, just after the pd latch flipped) and at ss_cold (179.9 us), and VDD first, 100 us, pd low at ss_cold (200.8 us, 0.1 us after the clock started). The failing case, run by hand from the deck that signoff wrote, passed the latch's flip with a 10 ns cap but stopped again at a clock edge at ff_hot. With the guard source that cuts the step near 0.5 ns once the clock runs, it ran through at ss_cold. The bench was then run again in full as above.
+With VDD first over 100 us at ff_hot and pd low, por_n was low as VDD_SW passed 0.8 V and was released at 0.897 V, 68.4 us into the ramp, where the level detector trips. In the run before the detector, VDD_SW followed VDD from about 0.5 V there and por_n followed VDD_SW, so the reset never asserted. That case is now closed. por_n was low at 0.8 V in every case in which VDD_SW passed it. On the 100 us ramps the release comes at the detector's trip (0.89 to 0.90 V), and on the 1 us ramps at 1.03 to 1.08 V, after the trip and the RC's delay of about 100 ns. The exception is VDD first at ss_cold. Without VDDA, pd_hv sits near 0.4 V there, so the switch to VDD_SW barely conducts and VDD_SW rises only to 0.24 V (1 us) or 0.72 V (100 us). With pd low VDD_SW then reaches the trip once VDDA lets the pd latch pull pd_hv to 0 V, and por_n is released at 1.077 V and 1.066 V. With pd high and VDD first at ff_hot, por_n is released while VDDA is still off and asserted again as pd_hv rises with VDDA (at 0.70 V and 0.64 V of VDDA). The sequencer is held in reset by pd itself throughout.
+
+The largest currents still flow with pd low and VDDA up first, when VDD's rise flips the pd latch. VDDA then supplies up to 1.7 mA while pd_hv falls through mid-level, and VDD up to 324 uA, which with VDD_SW still at 0 V can only pass through XM13 into XM14. With VDD first and pd low at ss_cold, VDD's 535 uA charges VDD_SW's capacitor once VDDA lets pd_hv fall to 0 V.
+
+Against the run before the T-switch, the level detector and the park change (recorded in commit f09db9e, schematic), ready came at the same time after the clock starts (690 and 689 ns), and these currents moved:
+- With pd low and VDDA first, the VDDA peak comes where it came before, but it is 5% to 9% lower (1072 against 1171 uA at ss_cold and 1680 against 1813 uA at ff_hot on the 1 us ramps). The VDD peaks of these cases moved by about 1% at most. The drop was not broken down.
+- With VDD first, and with VDDA first and pd high at ff_hot, the VDDA peaks are higher (on the 1 us ramps 55.9 against 42.9 uA, 48.2 against 29.9 uA, 58.7 against 45.5 uA, 47.6 against 38.6 uA and 51.7 against 44.0 uA, and on the 100 us ramps 2.44 against 0.57 uA, 0.85 against 0.36 uA, 2.43 against 1.79 uA, 0.84 against 0.66 uA and 0.94 against 0.45 uA). All but one now come as park_hv rises through mid-level while the park shifter's latch turns on, forced by pd_hv or commanded by the sequencer. The exception, 58.7 against 45.5 uA with VDD first and pd low at ss_cold, comes as VDD_SW charges and the shifters' inputs rise. The old run did not record when its peaks came, so the rise was not split between the park shifter's new forcing input, the T-switch's clamp drivers on VDDA and the extracted buffer and bias.
+- With VDD first over 100 us and pd low, the VDD peak rose from 2.06 to 21.4 uA at ss_cold and from 1.17 to 35.1 uA at ff_hot. It now comes at the level detector's trip (VDD_SW at 0.93 and 0.89 V), where det_hold rises and XM44 starts charging XC2 through XR1. With VDD first over 100 us and pd high at ss_cold, the detector's divider draws its current from VDD_SW at 0.72 V, below the trip, and the VDD peak rose from 2.06 to 4.91 uA.
+- The other peaks are within 5% of the old ones, or differ only in the old figure's last digit, and come where they came before, including the 79.0 uA (79.5 uA before) through XM13 and XM14 while pd_hv rises through mid-level behind a slow VDDA with VDD first and pd high at ff_hot.
+
+The old run took 8930 s of CPU at ss_cold and 3630 s at ff_hot, each corner as one ngspice process. The eight runs of a corner now take 12,739 s at ss_cold and 4,715 s at ff_hot in all, 1.43 and 1.30 times as much. The extracted buffer and bias, the T-switch's five devices a channel and the detector lengthen every whole-circuit bench (section Bench times), and three runs shared the machine with others for part of the time. The longest run, VDDA first over 100 us with pd low at ss_cold, took 2142 s.
+
+Two cases were also run at tt while the bench was checked, with `signoff sim signoff/motmux.toml powerup --corner tt --at vdd_first=0 --at ramp=1u --at pd_high=1 -j 1` (VDDA first over 1 us with pd high, 394 s of CPU) and the same with vdd_first=1 and pd_high=0 (VDD first over 1 us with pd low, 478 s). In both, every channel gate rose to 0.41 to 0.42 V while VDDA passed 0.65 to 0.71 V, before pd_hv or the sequencer had set the shifters, and fell back as their latches settled. The gates lay above half VDDA for 18 to 20 ns, 3 to 4 ns of it with VDDA above 0.7 V, so the bench counted eight channel switches closed and judged both cases failed (stays_off and wakes read 0). Park stayed open meanwhile. The gates stayed 0.28 V below the switch NMOS's threshold, with every input at 0 V, and no case at ss_cold or ff_hot showed them above half VDDA with VDDA above 0.7 V. Apart from that both cases ran as at the other corners, with park closed at the end with pd high, and with pd low ready 689 ns after the clock starts and the reset released at VDD_SW 1.19 V. These two cases are listed in signoff/pending.
+
+The first run of this bench capped the step at a two-thousandth of the ramp (50 ns for the 100 us ramps) and had no guard source. It stopped with 'timestep too small' in three cases, so signoff voided it. These were VDDA first, 100 us, pd low at ff_hot (155.6 us, just after the pd latch flipped) and at ss_cold (179.9 us), and VDD first, 100 us, pd low at ss_cold (200.8 us, 0.1 us after the clock started). The failing case, run by hand from the deck that signoff wrote, passed the latch's flip with a 10 ns cap but stopped again at a clock edge at ff_hot. With the guard source that cuts the step near 0.5 ns once the clock runs, it ran through at ss_cold. The bench was then run again in full.
 
 ## Power-on reset on slow supply ramps
 
