@@ -93,9 +93,9 @@ The input range is 0.3 V to VDDA-0.3 V. Every figure below assumes a source of 1
 Electrical characteristics
 --------------------------
 
-Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit 925d049, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
+Every figure in this table comes from the clean-clone CI run of 2026-12-26 on commit be14468, which ran `signoff run` on each configuration in signoff/. The typical figure is the tt corner's, and the minimum and maximum are taken over tt, ss_cold and ff_hot, except for the active current, which the specification sets at tt alone. Where a row takes 30 mismatch seeds, each corner's figure is the row's statistic (mean plus three sigma, or its magnitude for the offset). The view column says what was simulated:
 
-- core: the whole channel, with the buffer and the bias as their extracted layouts and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
+- core: the whole channel, with the buffer and the bias as their extracted layouts (the fingers of each drawn device merged) and padprot, the tgates, the level shifters, pwrctl and the kit's cells as schematics
 - extracted: the buffer and the bias alone, as their extracted layouts
 - path: the selected channel's padprot and T-switch, seven off channels, and the extracted buffer and bias, without the level shifters and logic
 - fit: a parameter of the Verilog-A model, fitted in the model bench to the schematic padprot and tgate and the extracted buffer and bias of the same corner
@@ -138,7 +138,7 @@ The distortion, crosstalk and settling figures are simulated with the clock stop
 Power-up
 --------
 
-Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot. With pd high no switch closed in any case and the largest supply current was 86.5 uA. That bench ran before pwrctl's power-on reset gained its level detector. With pd low, the power-on reset now holds the sequencer in reset until VDD_SW passes about 0.9 V (it released at 0.89 V to 1.17 V over the three corners and both supply orders on 1 us and 100 us ramps, in the porramp bench of Recorded runs, section Power-on reset on slow supply ramps, schematic). On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
+Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, buffer and bias extracted, the rest schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot, with each case as its own run. With pd high no channel switch closed in any case, the park switch was closed once VDDA was up, and the largest supply current was 88.9 uA from VDDA. With pd low, the power-on reset holds the sequencer in reset until VDD_SW passes about 0.9 V. It released at 0.89 V to 1.08 V of VDD_SW over both corners, both supply orders and both ramps, and the macro then woke on channel 0 with the park switch opening before the channel closed. On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
 
 Wake-up and the wake count
 --------------------------
@@ -172,7 +172,7 @@ An unselected pad may be driven below VSS, for example by ringing on a cable. pa
 Supply and passive crossings
 ----------------------------
 
-The supplies are independent and the passives have their own corners, so each block's shortest benches were also run at four crossings, with `make crossings` (Recorded runs, section Block benches at the crossings, schematic): VDDA 3.6 V with VDD 1.08 V at ss -40 C, VDDA 3.0 V with VDD 1.32 V at ff 105 C, and each extreme corner with the other set of passives. Every block holds its budget there. The worst switch on-resistance is 379 Ohm and the worst phase margin 67.6 deg. At ff, 105 C with VDDA at 3.0 V the input stage's gm varies by 20.4% over the input range, against 15% in the design plan, while the buffer's THD stays at -74.6 dBc with two seeds.
+The supplies are independent and the passives have their own corners, so each block's shortest benches were also run at four crossings, with `make crossings` (Recorded runs, section Block benches at the crossings, buffer and bias extracted, the rest schematic): VDDA 3.6 V with VDD 1.08 V at ss -40 C, VDDA 3.0 V with VDD 1.32 V at ff 105 C, and each extreme corner with the other set of passives. The worst switch on-resistance is 381 Ohm and the worst phase margin 67.5 deg. Two budgets of the design plan are missed there, while every row holds. At ff, 105 C with VDDA at 3.0 V the input stage's gm varies by 19.2% over the input range, against 15%, and the buffer's THD with two seeds is -67.3 dBc. At ss, -40 C with VDDA at 3.6 V the power-on reset is released 108 ns after VDD_SW is up, against pwrctl's 100 ns, which the wake-up figure in the table already contains.
 
 Offset over 300 samples
 -----------------------
@@ -221,9 +221,13 @@ It was fitted from 0.3 V to VDDA-0.3 V, and outside that range each polynomial g
 Open items
 ----------
 
-This is not met, and is listed in signoff/pending with its reason:
+These are not met, and are listed in signoff/pending with their reasons:
 
-- At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 20.4% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there.
+- At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 19.2% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there. Four mends were tried and none was taken.
+- At ss, -40 C with VDDA at 3.6 V, outside the signed-off corners, the power-on reset is released 108 ns after VDD_SW is up against pwrctl's 100 ns budget (108 ns at ss_cold too). The wake-up row still holds.
+- In the power-up bench at tt, outside its corners, every channel switch's gate rises to 0.42 V for 3 to 4 ns while VDDA passes 0.7 V, which the bench counts as closed, although the gates stay 0.28 V below the switch NMOS threshold.
+
+The sixteen-input variant is not built yet.
 
 Figures
 -------

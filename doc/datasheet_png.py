@@ -33,14 +33,14 @@ def read_wave(path):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
-def read_start(path):
+def read_mark(path, mark):
     if not path.is_file():
         raise PlotError(f"{path}: no such mark file")
     for line in path.read_text().splitlines():
         name, _, value = line.partition("=")
-        if name.strip() == "start_s":
+        if name.strip() == mark:
             return float(value)
-    raise PlotError(f"{path}: no start_s mark")
+    raise PlotError(f"{path}: no {mark} mark")
 
 
 def settling(spec, output):
@@ -48,8 +48,11 @@ def settling(spec, output):
     for corner, colour in CORNERS.items():
         folder = spec / "settle" / corner
         time, out = read_wave(folder / "settle.txt")
-        start = read_start(folder / "settle.marks")
-        window = [(1e9 * (point - start), value) for point, value in zip(time, out) if -100e-9 <= point - start <= 1.5e-6]
+        start = read_mark(folder / "settle.marks", "start_s")
+        stop = read_mark(folder / "settle.marks", "fall_s")
+
+        # plot the rising change up to the falling one, which the bench runs next
+        window = [(1e9 * (point - start), value) for point, value in zip(time, out) if -100e-9 <= point - start < stop - start]
         whole.plot(*zip(*window), color=colour, label=corner)
         error.semilogy([point for point, _ in window], [max(abs(value - window[-1][1]) * 1e3, 1e-3) for _, value in window],
                        color=colour, label=corner)

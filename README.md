@@ -17,7 +17,7 @@ The datasheet, `doc/datasheet.rst`, is the user guide. It gives the pins, the op
 
 ## Results
 
-Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit RUNCOMMIT, in which the buffer and the bias run as their extracted layouts, with the fingers of each drawn device merged, in every bench, every whole-circuit bench simulates `circuit/motmux.sp`, and the park switch holds the mux node at VSS through power-down. Recorded runs, section Bench times, compares each figure with the run of commit ac2f6b6 on the same machine. The schematic column is the run of 2026-12-26 on commit aa672fa, before the buffer and the bias were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
+Every figure below comes from a clean-clone CI run (`.ci/run` with the shared lock beside it, which runs `signoff run` on each configuration in `signoff/`). The extracted column is the run of 2026-12-26 on commit be14468, in which the buffer and the bias run as their extracted layouts, with the fingers of each drawn device merged, in every bench, every whole-circuit bench simulates `circuit/motmux.sp`, and the park switch holds the mux node at VSS through power-down. Recorded runs, section Bench times, compares each figure with the run of commit ac2f6b6 on the same machine. The schematic column is the run of 2026-12-26 on commit aa672fa, before the buffer and the bias were drawn, with the schematic's estimated wire loads. In the rows marked channel, the other blocks (padprot, tgate, lshift, pwrctl and the kit cells) stay schematic, so signoff reports those rows as met on the schematic. A figure is the worst over tt, ss_cold and ff_hot unless its row names one corner. The injection row (path) runs the selected channel's padprot and T-switch, seven off channels and the extracted buffer and bias, without the level shifters. The model rows come from the model bench, which fits the channel's Verilog-A model at each corner to the schematic padprot and tgate and the extracted buffer and bias. The last five rows come from the sequencer's RTL and synthesised netlist in Icarus and from its routed layout.
 
 | Row | Limit | Schematic | Extracted | View | Worst at |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The rules bench finds no violation of LU.b or of the wide-metal spacing rules on
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-All three configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, lists the gm flatness at one supply crossing (19.2% at ff, 105 C with VDDA 3.0 V against the plan's 15%, a row of the project's own, with four recorded attempts in Recorded runs, section Block benches at the crossings) and the sixteen-input variant, which is not built yet.
+All three configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, lists four open items, none of them a row that a configuration judges. The gm flatness at one supply crossing is 19.2% at ff, 105 C with VDDA 3.0 V against the plan's 15%, with four recorded attempts in Recorded runs, section Block benches at the crossings. The power-on reset's release misses pwrctl's 100 ns budget at ss, -40 C (108 ns). The power-up bench at tt counts the channel gates' brief rise to 0.42 V as closed switches. The sixteen-input variant is not built yet.
 
 ### How the benches run the sequencer
 
@@ -99,7 +99,9 @@ The flow bench (`python3 -m motmux.flow`) gives the stock flow the netlist that 
 
 ### CI's cost
 
-The clean-clone CI run of 2026-12-26 on commit 925d049 took 119.1 CPU-minutes and 20.9 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The run on commit 7f1cef4, before the T-switch and the reset's level detector, took 116.3 CPU-minutes and 19.9 minutes. The T-switch's five devices a channel and the detector lengthen the whole-circuit benches (function from about 520 to 600 s a corner). The offset bench gave back about a third of its time with KLU and an uncapped step, and the wake bench a third with an uncapped step. The model bench takes about 38 s a corner and its planted fault about 30 s a corner. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores, because a CI machine may have only two cores and CI stops at 120 minutes, so the margin is under one CPU-minute. Each bench's time at each corner is in Recorded runs, section Bench times.
+The clean-clone CI run of 2026-12-26 on commit be14468 took 77.6 CPU-minutes and 14.5 minutes on 8 cores, as `.ci/run` prints at its end, with nothing else running on the machine. The clean-clone run of commit ac2f6b6, the last before the cut, took 111.0 CPU-minutes and 19.9 minutes on the same machine, so the cut run took 0.699 of its CPU time. Runs of one commit differ between machines (ac2f6b6's run took 119.1 and 100.2 CPU-minutes on two others), so a cut is judged against a run on the same machine. Both runs ran every row at every corner, level, window and sample.
+
+Most of the cut comes from the merged netlists of the buffer and the bias, which halve the buffer's own benches and shorten every channel bench. The wake and pd benches run at ngspice's default truncation tolerance instead of the tighter one that its XSPICE devices impose, the function and active benches let their step grow to 5 ns and start measuring 250 ns sooner, and the logic bench runs its two views side by side. The function bench still takes about 540 s a corner and the active bench 490 s, since both run the sequencer as kit-cell transistors. The run's wall time is set by the function bench, which starts after the rows ahead of it in the locked limits. CI must stay within 120 CPU-minutes and 30 minutes on 8 cores, because a CI machine may have only two cores and CI stops at 120 minutes. Each bench's time at each corner, before and after the cut, is in Recorded runs, section Bench times.
 
 ## Drawn blocks
 
@@ -166,7 +168,7 @@ make demo    # the whole channel at typical, each channel's error against its in
 make test    # logic netlist, layouts, model, Python tests, signoff on every configuration side by side, the pending list
 ```
 
-Five longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, `make powerup` ramps the supplies in both orders, `signoff sim signoff/motmux.toml porramp --corner C` ramps VDD slowly with pd low, and `make spectra` runs the model's long spectra.
+Five longer runs are kept outside CI, and their results are in Recorded runs. `make crossings` runs each block's shortest benches at the crossings of the supply and passive corners, `make offset300` runs the offset bench with 300 samples, `make powerup` ramps the supplies in both orders (each of its sixteen cases a run of its own, three at a time), `signoff sim signoff/motmux.toml porramp --corner C` ramps VDD slowly with pd low, and `make spectra` runs the model's long spectra.
 
 `make logic` synthesises `rtl/motmux_seq.sv` to kit cells and writes `circuit/motmux_seq.sp`. `make tb` runs the sequencer's testbench and reset test in Icarus on its RTL and on that netlist, and `make flow` places and routes the same netlist with the stock OpenROAD flow (`make sequencer_layout` then draws `doc/sequencer_layout.png`). `make sizing` fits the device models and solves the geometric programs from the sweeps in `sizing/sweeps/`, writing `sizing/report.md`. `make sweeps` sweeps the kit's devices again.
 

@@ -220,6 +220,70 @@ The 30-sample row at ff_hot gave 7.63 mV at 2.7 V in the CI run on commit 218583
 
 ## Bench times
 
+The clean-clone CI run of 2026-12-26 on commit be14468 (`.ci/run` with an empty HOME, nothing else running) took 77.6 CPU-minutes and 14.5 minutes on 8 cores. The clean-clone run of commit ac2f6b6 on the same machine, earlier that day and also with nothing else running, took 111.0 CPU-minutes and 19.9 minutes, so the later run took 0.699 of its CPU time. Both ran every row at every corner, level, window and sample. The table gives each bench's wall time at each corner in both runs, summed over a mismatch bench's samples and taken from each run's deck and log file times. The three configurations run side by side, so the first wave of benches (thd, xtalk and settle, with the buffer's and bias's own benches) ran with more processes than cores in both runs, which lengthens their wall times beside the CPU time they use.
+
+| Configuration | Bench | Runs per corner | tt before / after (s) | ss_cold before / after (s) | ff_hot before / after (s) |
+|---|---|---|---|---|---|
+| motmux | function | 1 | 578 / 537 | 553 / 543 | 551 / 538 |
+| motmux | active | 1 | 575 / 491 | not run | not run |
+| motmux | pdcells | 1 | not built / 56 | not built / 53 | not built / 57 |
+| motmux | wake | 1 | 300 / 151 | 301 / 142 | 300 / 141 |
+| motmux | pd | 1 | 169 / 74 | 172 / 78 | 200 / 80 |
+| motmux | thd | 1 | 75 / 72 | 87 / 72 | 76 / 79 |
+| motmux | xtalk | 1 | 78 / 61 | 70 / 71 | 61 / 43 |
+| motmux | settle | 1 | 72 / 63 | 61 / 70 | 66 / 74 |
+| motmux | stability | 1 | 85 / 37 | 87 / 30 | 94 / 37 |
+| motmux | startup | 1 | 3 / 2 | 3 / 3 | 3 / 2 |
+| motmux | offset | 150 | 273 / 137 | 273 / 135 | 220 / 109 |
+| motmux | bufthd | 30 | 184 / 71 | 181 / 72 | 194 / 67 |
+| motmux | model | 1 | 33 / 20 | 34 / 21 | 38 / 19 |
+| motmux | injection | 1 | 3 / 2 | 4 / 2 | 3 / 1 |
+| motmux | logic | 1 | 145 / 85 | | |
+| motmux | flow | 1 | 56 / 63 | | |
+| motmux | rules | 1 | 1 / 0 | | |
+| buffer | stability | 1 | 122 / 62 | 142 / 55 | 143 / 62 |
+| bias | startup | 1 | 4 / 3 | 4 / 3 | 5 / 3 |
+
+The faults check took 177 s before and 47 s after, since the sequencer's testbench now stops a run at its hundredth failure. The cut comes from these changes, each tried against its bench's figures in the sections named.
+- The drawn buffer and bias run as merged netlists, 54 and 15 devices in place of Magic's 185 and 23 fingers (section Merged extraction of the drawn blocks). This halves the buffer and bias benches and shortens every channel bench.
+- The wake and pd benches run at ngspice's default truncation tolerance, which its XSPICE devices otherwise cut to 1 (section Solver trials on the function and active benches).
+- The function and active benches let the step grow to 5 ns and start measuring 250 ns sooner, and the buffer THD bench factors with KLU.
+- The logic bench runs its RTL and netlist views side by side.
+The new pdcells bench adds about 55 s a corner, and the settle bench's falling change about a fifth of that bench.
+
+Each figure of the README's results table in both runs follows, as the worst over tt, ss_cold and ff_hot unless the row names a corner. The simulations are deterministic, so a figure that moved did so for the reason given, not by chance. The mismatch rows draw anew, because each merged device takes one draw where each of Magic's fingers took its own, so their figures differ by the spread of a 30-sample estimate (about 1 mV and 1 dB).
+
+| Row | Before (ac2f6b6) | After (be14468) | Why it moved |
+|---|---|---|---|
+| THD, dBc | -83.8 | -83.8 | |
+| THD with 30 mismatch seeds, dBc | -64.7 | -64.9 | new draws |
+| Settling, ns | 675.0 | 675.8 | the measure now takes the sample after the last excursion, and the window ends at the falling change |
+| Crosstalk, dB | -84.3 | -84.3 | |
+| Wake-up, ns | 1592 | 1596 | the default truncation tolerance and the measure's sample |
+| Power-down current, nA | 62.5 | 61.6 | the parked mux node |
+| Active current, uA | 218.6 | 218.55 | the window starts 250 ns sooner |
+| Offset with 30 mismatch seeds, mV | 6.27 | 6.69 | new draws |
+| Channels within 9 mV | 8 | 8 | |
+| Phase margin, deg | 70.70 | 70.70 | |
+| Bias start-up, ns | 102.0 | 101.8 | the merged bias, within the bench's 2 ns step |
+| Bias recovery, ns | 40 | 40 | |
+| pd pulse restart, both benches | restart | restart | |
+| ready low in power-down | low | low | |
+| Output shift from injection, mV | -0.0010 | -0.0010 | |
+| Model's THD against the transistors', dB | 0.299 | 0.299 | |
+| Model's on-resistance, mid-supply and worst, Ohm | 232.3, 328.5 | 232.3, 328.5 | |
+| Model's lowest bandwidth, MHz | 6.234 | 6.234 | |
+| Model's slew rising and falling, V/us | 3.469, 4.198 | 3.469, 4.198 | |
+| Model's systematic offset, mV | 0.023 | 0.023 | |
+| Sequencer failures, unknown outputs, route violations | 0, 0, 0 | 0, 0, 0 | |
+| Setup and hold slack, ns | 8.97, 0.114 | 8.97, 0.114 | |
+| gm flatness, % | not a row (12.59 printed) | 12.59 | |
+| Current from VDD in power-down, kit-cell sequencer, nA | not built | 0.78 | |
+| Park gap at pd entry and under a pd pulse, ns | not built | 22.07, 22.07 | |
+| Mux node through power-down, mV | floats | 0.74 | |
+
+Earlier runs follow.
+
 The clean-clone CI run of 2026-12-26 on commit 3012162 (`.ci/run`, 113.9 CPU-minutes, 20.3 minutes on 8 cores, nothing else running) ran the three configurations side by side, each bench once at each corner, one ngspice process on one core per run. The buffer and the bias ran as their extracted layouts. The times below are the wall time of each run, from its deck's and log's file times, summed over a mismatch bench's samples. Up to three configurations started runs at once on the eight cores, so the table sums to 118 minutes, a little more than the run's 113.9 CPU-minutes. The runs under the planted faults are not included.
 
 | Configuration | Bench | Runs per corner | tt (s) | ss_cold (s) | ff_hot (s) |
