@@ -138,7 +138,7 @@ The distortion, crosstalk and settling figures are simulated with the clock stop
 Power-up
 --------
 
-Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, buffer and bias extracted, the rest schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot, with each case as its own run. With pd high no channel switch closed in any case, the park switch was closed once VDDA was up, and the largest supply current was 88.9 uA from VDDA. With pd low, the power-on reset holds the sequencer in reset until VDD_SW passes about 0.9 V. It released at 0.89 V to 1.08 V of VDD_SW over both corners, both supply orders and both ramps, and the macro then woke on channel 0 with the park switch opening before the channel closed. On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
+Hold pd high until both VDDA and VDD are up, in either order. While pd is high every switch stays open, the park switch holds the mux node at VSS, the bias and buffer are off, and ready is low. The power-up bench (Recorded runs, section Power-up in either supply order, commit 35f3025, buffer and bias extracted, the rest schematic) ramped the supplies in both orders over 1 us and 100 us at ss_cold and ff_hot, with each case as its own run. With pd high no channel switch closed in any case, the park switch was closed once VDDA was up, and the largest supply current was 88.9 uA from VDDA. With pd low, the power-on reset holds the sequencer in reset until VDD_SW passes about 0.9 V. It released at 0.89 V to 1.08 V of VDD_SW over both corners, both supply orders and both ramps, and the macro then woke on channel 0 with the park switch opening before the channel closed. On a slow ramp the release can come before VDD has reached its final value, because the trip must stay below the lowest VDD of 1.08 V.
 
 Wake-up and the wake count
 --------------------------
@@ -162,7 +162,7 @@ Input disturbance and charge
 
 The mux node holds about 1.05 pF. At a channel change the newly selected input must charge it from the old channel's level. On a rising change from 0.3 V to 2.7 V the new source delivers about 2.7 pC and the pad after its 1 kOhm source dips by about 1.3 V at first. On a falling change from 2.7 V to 0.3 V the new source takes up about 1.4 pC and its pad rises by 0.6 V to 0.76 V. The old input sees a smaller kick from its opening switch in both directions. At power-down entry the selected input sees the disturbance in the table as its switch opens and the park switch closes. The figures are from the settle and pd benches of the run above (core). A source with a hold capacitor, or the ADC's own sampling, must tolerate them.
 
-On a falling change the new channel's well leaves VDDA for the low input while the mux node is still high, so the junction between the switch PMOS and its well on the mux side can be forward-biased briefly. The settle bench prints the largest forward bias and the PSP model's junction current of both switch PMOS. The bias stays below 0.1 V at every corner (91 mV for a few nanoseconds at ss_cold), far from conduction. The model gives no forward junction current at any corner, only reverse leakage of 23 fA or less, so the source sees no current through the junction beyond the charge above.
+On a falling change the new channel's well leaves VDDA for the low input while the mux node is still high, so the junction between the switch PMOS and its well on the mux side can be forward-biased briefly. The settle bench prints the largest forward bias and the PSP model's junction current of both switch PMOS. In the CI run above (core) the bias stays below 0.1 V at every corner (91 mV for a few nanoseconds at ss_cold), far from conduction. The model's forward junction current peaks at 0.9 fA at ss_cold, and tt and ff_hot show only reverse leakage of 23 fA or less, so the source sees no current through the junction beyond the charge above.
 
 Injection below VSS on an unselected pad
 ----------------------------------------
@@ -223,9 +223,9 @@ Open items
 
 These are not met, and are listed in signoff/pending with their reasons:
 
-- At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 19.2% against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there. Four mends were tried and none was taken.
-- At ss, -40 C with VDDA at 3.6 V, outside the signed-off corners, the power-on reset is released 108 ns after VDD_SW is up against pwrctl's 100 ns budget (108 ns at ss_cold too). The wake-up row still holds.
-- In the power-up bench at tt, outside its corners, every channel switch's gate rises to 0.42 V for 3 to 4 ns while VDDA passes 0.7 V, which the bench counts as closed, although the gates stay 0.28 V below the switch NMOS threshold.
+- At ff, 105 C with VDDA at 3.0 V, outside the signed-off corners, the input stage's gm varies by 19.2% (extracted, Recorded runs, section Block benches at the crossings, commit 35f3025) against the plan's 15%, because XMPTAIL leaves saturation above 2.3 V. Every row still holds there. Four mends were tried and none was taken.
+- At ss, -40 C with VDDA at 3.6 V, outside the signed-off corners, the power-on reset is released 108 ns after VDD_SW is up against pwrctl's 100 ns budget (schematic pwrctl, same section and commit, and 108 ns at ss_cold in the pwrctl bench). The wake-up row still holds.
+- In the power-up bench at tt, outside its corners (Recorded runs, section Power-up in either supply order, commit 35f3025, extracted buffer and bias with the other blocks as schematics), every channel switch's gate rises to 0.42 V for 3 to 4 ns while VDDA passes 0.7 V, which the bench counts as closed, although the gates stay 0.28 V below the switch NMOS threshold.
 
 The sixteen-input variant is not built yet.
 

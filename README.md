@@ -61,11 +61,11 @@ The drawn blocks add these figures, from the same extracted run.
 | buffer | 49,787 um2 | 1,407 fF | 76 fF |
 | bias | 1,511 um2 | 98 fF | 10 fF |
 
-The rules bench finds no violation of LU.b or of the wide-metal spacing rules on either block. `signoff/buffer.toml` and `signoff/bias.toml` end in SIGNOFF PASS, with their stability row at 72.8, 73.5 and 70.7 deg and their start-up row at 97.7, 101.8 and 93.9 ns (tt, ss_cold, ff_hot) on the merged netlists.
+The rules bench finds no violation of LU.b or of the wide-metal spacing rules on either block. `signoff/buffer.toml` and `signoff/bias.toml` end in SIGNOFF PASS, with their stability row at 72.8, 73.5 and 70.7 deg and their start-up row at 97.7, 101.8 and 93.9 ns (tt, ss_cold, ff_hot) on the merged extracted netlists, in the same run of commit be14468.
 
 Each settling window of the settling and wake-up rows must end within 9 mV of its selected input, and the crosstalk row needs ready high with the output within 9 mV of the selected input, so a channel that never connects fails these rows.
 
-All three configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, lists four open items, none of them a row that a configuration judges. The gm flatness at one supply crossing is 19.2% at ff, 105 C with VDDA 3.0 V against the plan's 15%, with four recorded attempts in Recorded runs, section Block benches at the crossings. The power-on reset's release misses pwrctl's 100 ns budget at ss, -40 C (108 ns). The power-up bench at tt counts the channel gates' brief rise to 0.42 V as closed switches. The sixteen-input variant is not built yet.
+All three configurations end in SIGNOFF PASS. `signoff/pending`, which CI prints, lists four open items, none of them a row that a configuration judges. The gm flatness at one supply crossing is 19.2% at ff, 105 C with VDDA 3.0 V against the plan's 15% (extracted buffer and bias), with four recorded attempts. The power-on reset's release misses pwrctl's 100 ns budget at ss, -40 C with 108 ns (schematic pwrctl). Both come from `make crossings` on commit 35f3025, in Recorded runs, section Block benches at the crossings. The power-up bench at tt counts the channel gates' brief rise to 0.42 V as closed switches (Recorded runs, section Power-up in either supply order, commit 35f3025, extracted buffer and bias, the rest schematic). The sixteen-input variant is not built yet.
 
 ### How the benches run the sequencer
 
@@ -105,7 +105,7 @@ Most of the cut comes from the merged netlists of the buffer and the bias, which
 
 ## Drawn blocks
 
-The buffer and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1), and each script places every wire and via itself. `make layout` writes `build/layout/buffer.gds` and `build/layout/bias.gds`, extracts each with `signoff extract`, and merges the fingers of each drawn device in Magic's netlist with `layout/merge.py` into `build/layout/buffer.spice` and `build/layout/bias.spice`. Magic extracts each finger as a device of its own (185 MOS in the buffer and 23 in the bias, against 54 and 15 in the schematics), which ngspice pays for in every bench. The merged netlist has the schematic's devices, each written as m copies of one finger with the fingers' mean junction areas, and every capacitance of Magic's netlist. A device written as one wide transistor with ng fingers carries the same current but splits its bulk capacitance between drain and source differently from the drawn fingers, by up to 22% of the largest entry for a unit of the output stage. signoff signs off on the merged netlists (`extracted` in each configuration), which must match the schematic and keep Magic's capacitance. `-D merged=` on `signoff run` or `signoff sim` takes Magic's own netlist instead. Every channel and whole-circuit bench of `signoff/motmux.toml` simulates their extracted netlists, and `signoff/buffer.toml` and `signoff/bias.toml` sign off their DRC, LVS, extraction and their own rows (stability and start-up) at tt, ss_cold and ff_hot.
+The buffer and the bias are drawn by `layout/buffer.py` and `layout/bias.py` from the kit's PCells (nmosHV, pmosHV, rppd, cmim, ptap1, ntap1), and each script places every wire and via itself. `make layout` writes `build/layout/buffer.gds` and `build/layout/bias.gds`, extracts each with `signoff extract`, and merges the fingers of each drawn device in Magic's netlist with `layout/merge.py` into `build/layout/buffer.spice` and `build/layout/bias.spice`. Magic extracts each finger as a device of its own (185 MOS in the buffer and 23 in the bias, against 54 and 15 in the schematics), which ngspice pays for in every bench. The merged netlist has the schematic's devices, each written as m copies of one finger with the fingers' mean junction areas, and every capacitance of Magic's netlist. A device written as one wide transistor with ng fingers carries the same current but splits its bulk capacitance between drain and source differently from the drawn fingers, by up to 22% of the largest entry for a unit of the output stage (Recorded runs, section Merged extraction of the drawn blocks, a direct comparison of the kit's devices in ngspice). signoff signs off on the merged netlists (`extracted` in each configuration), which must match the schematic and keep Magic's capacitance. `-D merged=` on `signoff run` or `signoff sim` takes Magic's own netlist instead. Every channel and whole-circuit bench of `signoff/motmux.toml` simulates their extracted netlists, and `signoff/buffer.toml` and `signoff/bias.toml` sign off their DRC, LVS, extraction and their own rows (stability and start-up) at tt, ss_cold and ff_hot.
 
 The bias has three rows. The beta multiplier's pair is drawn as a dummy, XM2A, XM2B, XM1, XM2C, XM2D and a dummy, with XR1's four series bars directly below it. The mirror NMOS and the start-up devices form a second NMOS row, and the PMOS mirrors and clamps a row in one NWell. A ptap ring surrounds the NMOS group and an ntap ring the PMOS group.
 
